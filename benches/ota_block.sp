@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vsense vdd vdd_ota 0
 
 * DEVICE UNDER TEST
-Xdut refs fb vg eni run vdd_ota 0 ota
+Xdut refs fb vg eni run vdd_ota 0 biasok ota
 
 * PASS DEVICE LOAD
 * drain held 0.3 V below VDD, as in the transfer half

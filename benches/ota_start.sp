@@ -12,7 +12,7 @@ ota bias reference start-up, after enable and in a slow supply ramp
 Vdd vdd 0 PWL(0 {vstart} {tsupply} {vdd})
 
 * DEVICE UNDER TEST
-Xdut refs fb vg eni run vdd 0 ota
+Xdut refs fb vg eni run vdd 0 biasok ota
 
 * PASS DEVICE LOAD
 XMPP drv vg vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

@@ -2,8 +2,8 @@
 .subckt enkshapedpump VDD VSS VOUT VSENSE VREF CLK EN SPREAD
 
 * ANALOG BLOCKS
-Xsu EN VREF VOUT VFB RUN VDD VSS ENI ENB POR VREFS startup
-Xota VREFS VFB VG ENI RUN VDD VSS ota
+Xsu EN VREF VOUT VFB SRUN BIASOK VDD VSS ENI ENB POR VREFS RUN startup
+Xota VREFS VFB VG ENI RUN VDD VSS BIASOK ota
 Xdiv VSENSE VFB VSS divider
 Xgd PCLK ENI RUN VOUT VDD VSS P1 P2B G1 G2 gate_driver
 Xps VDD VSS VOUT VG G1 G2 P1 P2B ENB pump_switches
@@ -13,13 +13,12 @@ Xps VDD VSS VOUT VG G1 G2 P1 P2B ENB pump_switches
 XCO VOUT VSS cap_cmim w=447.2u l=447.2u
 
 * SHAPER
-* The RTL runs in d_cosim. Its outputs reach the analog side through kit buffers, as the
-* synthesised cells' outputs would.
-Aclkin [CLK ENI POR SPREAD] [clk_d eni_d por_d spread_d] shaper_adc
-Ashaper [clk_d eni_d por_d spread_d] [pclk_d run_d] shaper_rtl
-Apclk [pclk_d run_d] [PCLKD RUND] shaper_dac
-XBP PCLK PCLKD VDD VSS sg13g2_buf_2
-XBR RUN RUND VDD VSS sg13g2_buf_1
+* The RTL runs in d_cosim on the switched rail VDDS. Its outputs reach the analog side through the
+* clamps and kit buffers of shaper_supply, as the synthesised cells' outputs would.
+Xss ENI PCLKS RUNS VDD VSS VDDS SHEN PCLK SRUN shaper_supply
+Aclkin [CLK SHEN POR SPREAD] [clk_d en_d por_d spread_d] shaper_adc
+Ashaper [clk_d en_d por_d spread_d] [pclk_d run_d] shaper_rtl
+Apclk [pclk_d run_d] [PCLKS RUNS] shaper_dac
 
 * The model's delay stands for the clock gate, a flop and an output gate at typical, and the bridge's
 * 200 ps edges for a cell output into the buffer. With 60 ps edges the transient stopped with
@@ -34,6 +33,6 @@ XWV VOUT VSS cparasitic c=60f
 XWS VSENSE VSS cparasitic c=20f
 XWC CLK VSS cparasitic c=8f
 XWP PCLK VSS cparasitic c=20f
-XWR RUN VSS cparasitic c=20f
+XWR SRUN VSS cparasitic c=20f
 XWG VG VSS cparasitic c=15f
 .ends enkshapedpump

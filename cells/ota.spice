@@ -1,4 +1,4 @@
-.subckt ota VREFS VFB VG ENI RUN VDD VSS
+.subckt ota VREFS VFB VG ENI RUN VDD VSS BIASOK
 
 * CONTROL LOGIC
 * hold = ENI and not RUN. The PMOS are 0.3 um long because a minimum-length lv
@@ -42,6 +42,13 @@ XMSU pbias start nbias VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=
 XMSP start enb VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSN start nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSD start enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* BIAS GOOD
+* BIASOK = ENI and not start: start falls once MSN carries a reference unit
+XMBG1 BIASOK start bgp VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBG2 bgp enb VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBG3 BIASOK start VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBG4 BIASOK enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIAS CLAMPS IN POWER-DOWN
 * the loads are clamped too, since a long lv NMOS at zero VGS leaks about 40 nA/um at ff_hot

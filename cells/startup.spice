@@ -1,5 +1,5 @@
 * Enable filter, power-on reset, power-down discharge, VOUT precharge and soft-start
-.subckt startup EN VREF VOUT VFB RUN VDD VSS ENI ENB POR VREFS
+.subckt startup EN VREF VOUT VFB SRUN BIASOK VDD VSS ENI ENB POR VREFS RUN
 
 * EN INPUT
 XIA1N ENX EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -62,6 +62,15 @@ XPR1P POR PGOOD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XPR2P POR ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPR3P POR VLOWB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* RUN
+* the loop is released once the pump clock has run 8 periods (SRUN) and the OTA's bias is good
+XRN1N RUNN SRUN RNA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN2N RNA BIASOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN1P RUNN SRUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN2P RUNN BIASOK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRNIN RUN RUNN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRNIP RUN RUNN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * HOLD UNTIL THE PUMP CLOCK RUNS
 * HOLD = ENI and not RUN: VOUT precharged, VREFS held at VFB
 XHL1N HOLD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -112,4 +121,5 @@ XMSF VFB HOLD VREFS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XWE ENI VSS cparasitic c=40f
 XWB ENB VSS cparasitic c=40f
 XWR VREFS VSS cparasitic c=10f
+XWN RUN VSS cparasitic c=30f
 .ends startup

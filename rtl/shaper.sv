@@ -100,8 +100,8 @@ module shaper (
   assign sum_first  = {1'b0, accumulator} + {1'b0, increment};
   assign sum_second = {1'b0, sum_first[9:0]} + {1'b0, increment};
 
-  // Pair tick 17 starts period 33, just after the first level ends, so run rises once 32 periods
-  // are complete. The OTA preset needs up to 1.7 us to settle at ss -40 C.
+  // Pair tick 5 starts period 9, so run rises once 8 periods are complete and the G1 bootstrap has
+  // charged. The analog side also waits for the bias-good flag before it releases the loop.
   always_ff @(posedge clk_pair or negedge reset_n)
     if (!reset_n) begin
       accumulator  <= '0;
@@ -114,7 +114,7 @@ module shaper (
       carry_first  <= sum_first[10];
       carry_second <= sum_second[10];
       hold         <= hold + 4'd1;
-      run          <= run | (hold == 4'd0 && step == 4'd1);
+      run          <= run | (hold == 4'd4 && step == 4'd0);
     end
 
   // LEVEL AND ROUND

@@ -9,7 +9,7 @@ module shaper_tb;
   localparam int ROUND = 16;
   localparam int HOLDS = 4 * ROUND;
   localparam int PERIODS = HOLDS * HOLD;
-  localparam int RUN_PERIODS = 32;
+  localparam int RUN_PERIODS = 8;
 
   logic clk = 1'b0;
   logic en = 1'b1;
