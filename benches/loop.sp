@@ -20,20 +20,18 @@ Xdut vdd 0 vout vsense vref clk en spread enkshapedpump
 Xload vout 0 tb_load iref={iload}
 
 * INJECTION
-* Twelve tones of 2 mV, each a whole number of cycles in the 40 us window from 10.1 us, none on
-* another's harmonic (measure.pick_tones(12, 50e3, 2e6, 40e-6)). VSENSE is the divider side.
-Vt01 vout t01 sin(0 2m 50k)
-Vt02 t01 t02 sin(0 2m 75k)
-Vt03 t02 t03 sin(0 2m 125k)
-Vt04 t03 t04 sin(0 2m 175k)
-Vt05 t04 t05 sin(0 2m 275k)
-Vt06 t05 t06 sin(0 2m 325k)
-Vt07 t06 t07 sin(0 2m 425k)
-Vt08 t07 t08 sin(0 2m 575k)
-Vt09 t08 t09 sin(0 2m 725k)
-Vt10 t09 t10 sin(0 2m 1025k)
-Vt11 t10 t11 sin(0 2m 1475k)
-Vt12 t11 vsense sin(0 2m 1975k)
+* Ten tones of 2 mV, each a whole number of cycles in the 14 us window from 6.1 us, none on another's
+* harmonic (measure.pick_tones(10, 120e3, 3e6, 14e-6)). VSENSE is the divider side.
+Vt01 vout t01 sin(0 2m 142.8571k)
+Vt02 t01 t02 sin(0 2m 214.2857k)
+Vt03 t02 t03 sin(0 2m 357.1429k)
+Vt04 t03 t04 sin(0 2m 500k)
+Vt05 t04 t05 sin(0 2m 785.7143k)
+Vt06 t05 t06 sin(0 2m 928.5714k)
+Vt07 t06 t07 sin(0 2m 1214.286k)
+Vt08 t07 t08 sin(0 2m 1642.857k)
+Vt09 t08 t09 sin(0 2m 2071.429k)
+Vt10 t09 vsense sin(0 2m 2928.571k)
 
 .save v(vout) v(vsense)
 
@@ -41,7 +39,7 @@ Vt12 t11 vsense sin(0 2m 1975k)
 set wr_singlescale
 set wr_vecnames
 * Steps of at most 200 ps: longer ones across a switching chain stopped the run (design failure "Timestep too small in long runs").
-tran 2n 50.1u 0 200p
+tran 2n 20.1u 0 200p
 wrdata loop.txt v(vout) v(vsense)
 rusage time
 .endc

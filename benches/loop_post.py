@@ -4,8 +4,8 @@ from pathlib import Path
 import measure
 from benches.figures import print_figure
 
-WINDOW = (10.1e-6, 50.1e-6)
-TONES = measure.pick_tones(12, 50e3, 2e6, WINDOW[1] - WINDOW[0])
+WINDOW = (6.1e-6, 20.1e-6)
+TONES = measure.pick_tones(10, 120e3, 3e6, WINDOW[1] - WINDOW[0])
 
 run = Path(os.environ["SIGNOFF_DIR"])
 waves = measure.read_wrdata(run / "loop.txt")

@@ -12,10 +12,11 @@ Vsense vdd vdd_ota 0
 Xdut refs fb vg eni run vdd_ota 0 biasok ota
 
 * PASS DEVICE LOAD
-* drain held 0.3 V below VDD, as in the transfer half
-XMPP drv vg vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* drain held 0.3 V below VDD, as at the transfer start
+XMPP drv vg vdd vdd sg13_lv_pmos w=40u l=0.2u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
+Vpass drv drv_node 0
 Vdrv drv_source 0 {vdd-vdrop}
-Rdrv drv_source drv 1k
+Rdrv drv_source drv_node 1k
 
 * INPUTS
 Vfb fb_source 0 DC {vref} AC 0
@@ -30,11 +31,7 @@ Reni eni_source eni 1k
 Vrun run_source 0 DC {vdd} PWL(0 0 {trun} 0 {trun+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
 Rrun run_source run 1k
 
-* TEST FIXTURES
-* Rforce is opened (1 TOhm) or closed (1 mOhm) by alter; closed, Vforce holds VG
-* for the short-circuit transconductance and the output resistance
-Vforce force 0 {vref}
-Rforce force vg 1e12
+* VG PROBE
 Iprobe 0 vg DC 0 AC 0
 
 .control
@@ -42,78 +39,60 @@ set noaskquit
 
 * WAKE-UP, RUN AND POWER-DOWN
 tran 2n 17u
-meas tran vpre_v avg v(vg) from=5.8u to=5.99u
-meas tran vg_hold find v(vg) at=5.99u
-meas tran vg_high max v(vg) from=6u to=6.5u
-meas tran vg_low min v(vg) from=6u to=6.5u
+meas tran biasok_at when v(biasok)=0.5*vdd rise=1
+meas tran ctl_hold find v(xdut.ctl) at=5.99u
+meas tran ctl_high max v(xdut.ctl) from=6u to=6.05u
+meas tran ctl_low min v(xdut.ctl) from=6u to=6.05u
+meas tran ipass_held avg i(vpass) from=5u to=5.99u
 meas tran idd_held avg i(vsense) from=5u to=5.99u
-meas tran idd_avg avg i(vsense) from=11u to=13u
 meas tran idd_pd avg i(vsense) from=16u to=17u
-let kick_mv = 1000*max(vg_high-vg_hold, vg_hold-vg_low)
+let biasok_us = 1e6*(biasok_at-1u)
+let kick_mv = 1000*max(ctl_high-ctl_hold, ctl_hold-ctl_low)
+let ipass_hold_ua = 1e6*ipass_held
 let idd_hold_ua = 1e6*idd_held
-let idd_ua = 1e6*idd_avg
 let idd_pd_ua = 1e6*idd_pd
-print kick_mv idd_hold_ua idd_ua idd_pd_ua
+print biasok_us kick_mv ipass_hold_ua idd_hold_ua idd_pd_ua
 
-* preset settling: last time VG is more than 10 mV from its held level
-let far = abs(v(vg)-vpre_v) gt 0.01
+* preset settling: last time ctl is more than 10 mV from its held level
+let far = abs(v(xdut.ctl)-ctl_hold) gt 0.01
 let hold_window = (time gt 1u) and (time lt 6u)
 let preset_us = 1e6*(vecmax(time*far*hold_window)-1u)
 print preset_us
-set vpre = $&vpre_v
+set vhold = $&ctl_hold
 
 * TRANSFER CURVE
-* Offset and gain are taken where VG equals the preset level (MPP at about
-* 35 uA). vg_min_v and vg_max_v are VG with the input 1 mV either side of that
-* balance, which is 6 mV at VOUT.
-dc Vfb 0.28 0.32 20u
-let gain = deriv(v(vg))
-meas dc vfb_balance find v(fb) when v(vg)=$vpre
-meas dc gain_balance find gain when v(vg)=$vpre
+* Offset and gain are taken where ctl equals its preset level. The pass transconductance K*Gm is the
+* slope of the pass current against ctl, read at 8 uA and 115 uA of pass current (no load and 100 uA).
+dc Vfb 0.29 0.31 10u
+let gain = abs(deriv(v(xdut.ctl)))
+let kgm = abs(deriv(i(vpass))/deriv(v(xdut.ctl)))
+meas dc vfb_balance find v(fb) when v(xdut.ctl)=$vhold
+meas dc gain_balance find gain when v(xdut.ctl)=$vhold
+meas dc kgm_low find kgm when i(vpass)=8u
+meas dc kgm_high find kgm when i(vpass)=115u
+meas dc vfb_noload find v(fb) when i(vpass)=8u
 let offset_mv = 1000*(vfb_balance-0.3)
 let dc_gain_db = 20*log10(gain_balance)
-let vfb_low = vfb_balance-1m
-let vfb_high = vfb_balance+1m
-meas dc vg_min_v find v(vg) at=vfb_low
-meas dc vg_max_v find v(vg) at=vfb_high
-print offset_mv dc_gain_db
-set vbalance = $&vfb_balance
-let sweep_low = vfb_balance-1m
-let sweep_high = vfb_balance+1m
-set vsweep_low = $&sweep_low
-set vsweep_high = $&sweep_high
+let kgm_low_ms = 1000*kgm_low
+let kgm_high_ms = 1000*kgm_high
+print offset_mv dc_gain_db kgm_low_ms kgm_high_ms
+set vnoload = $&vfb_noload
 
-* TRANSCONDUCTANCE AND OUTPUT RESISTANCE, VG HELD AT THE PRESET LEVEL
-alter rforce r=1m
-alter vforce dc=$vpre
-alter vfb dc=$vbalance
-dc Vfb $vsweep_low $vsweep_high 10u
-let gm_curve = deriv(i(vforce))
-meas dc gm_s find gm_curve at=$vbalance
-let gm_us = 1e6*abs(gm_s)
-print gm_us
-dc Vforce 0.2 1.2 2m
-let gout_curve = deriv(i(vforce))
-meas dc gout find gout_curve at=$vpre
-let rout_mohm = 1e-6/abs(gout)
-print rout_mohm
-
-* PHASE LAG OF GM AT 500 KHZ, VFB THROUGH ITS 100 KOHM
+* PROPORTIONAL GAIN, VFB THROUGH ITS 100 KOHM
+* Well above the PI zero ctl/VFB is gm*Rz
 alter @vfb[acmag]=1
 ac dec 20 1k 10meg
-let gm_phase = 180/pi*cph(-i(vforce)/v(fb_source))
-meas ac phase_low find gm_phase at=1k
-meas ac phase_500k find gm_phase at=500k
-let gm_lag_deg = phase_low-phase_500k
-print gm_lag_deg
+let h_mag = abs(v(xdut.ctl)/v(fb_source))
+meas ac gm_rz find h_mag at=2meg
+print gm_rz
 
-* POLE AT VG, LOOKING INTO VG WITH THE LOOP OPEN
-alter rforce r=1e12
+* POLE AT VG AT NO LOAD, LOOKING INTO VG WITH THE LOOP OPEN
 alter @vfb[acmag]=0
+alter vfb dc=$vnoload
 alter @iprobe[acmag]=1
 ac dec 50 10k 100meg
 let zmag = abs(v(vg))
-meas ac z_mid find zmag at=200k
+meas ac z_mid find zmag at=20k
 let zcorner = z_mid/sqrt(2)
 meas ac vg_pole when zmag=zcorner fall=last
 let vg_pole_mhz = vg_pole/1e6

@@ -33,6 +33,10 @@ if float(os.environ["SIGNOFF_ILOAD"]) > 0:
 else:
     print("* efficiency is not printed: there is no load")
 
+# DRIFT
+# One level hold is 32 pump periods
+print_figure("drift_mv", 1e3 * measure.drift(time, waves["v(vout)"], t0, t1, 32 * PERIOD))
+
 # VG RIPPLE
 # The kick is VG less its mean over one pump period, so that the loop's slow correction is left out.
 step = 0.25e-9

@@ -16,8 +16,9 @@ XMLH6 hold holdb VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.
 
 * BIAS HEADER
 * Every PMOS on pbias hangs from vdd_bias. Off, this header leaks about 5 nA at
-* ff_hot, where the 80 um of PMOS under it would leak 45 nA straight from VDD.
-XMHD vdd_bias enb VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ff_hot, where the PMOS under it would leak far more straight from VDD.
+* 16 um for about 10 mV at the 18 uA that it carries during the preset.
+XMHD vdd_bias enb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * REFERENCE
 * PMOS beta multiplier, K = 4, in weak inversion like the input pair, so that
@@ -43,13 +44,6 @@ XMSP start enb VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.
 XMSN start nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSD start enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* BIAS GOOD
-* BIASOK = ENI and not start: start falls once MSN carries a reference unit
-XMBG1 BIASOK start bgp VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBG2 bgp enb VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBG3 BIASOK start VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBG4 BIASOK enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * BIAS CLAMPS IN POWER-DOWN
 * the loads are clamped too, since a long lv NMOS at zero VGS leaks about 40 nA/um at ff_hot
 XMCP pbias ENI vdd_bias VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -72,19 +66,19 @@ XMI2 load_ref VREFS tail VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.
 XMN3 load_fb load_fb nsource VSS sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMN4 load_ref load_ref nsource VSS sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * MNS opens every NMOS mirror stack in power-down. Without it the two stacks
-* under VG and mirror leak 18 nA each at ff_hot. Its 1 mV drop is common to all.
+* under ctl and mirror leak 18 nA each at ff_hot. Its 1 mV drop is common to all.
 XMNS nsource ENI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * OUTPUT STAGE
+* ctl falls as VFB rises: the VFB side feeds the PMOS mirror, the VREFS side sinks from ctl
 * MN5-MN8 cascoded because a lone lv NMOS has an Early voltage of 1-3 V at 0.2 V
-XMN5 foot_ref load_ref nsource VSS sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMN6 mirror cascode foot_ref VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN7 foot_fb load_fb nsource VSS sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMN8 VG cascode foot_fb VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* MP3, MP4: no cascode, so VG reaches VDD - 0.2 V at ff_hot; L = 6 um sets
-* most of the output resistance, W = 8 um keeps the mirror pole near 3 MHz
+XMN5 foot_mirror load_fb nsource VSS sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN6 mirror cascode foot_mirror VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN7 foot_out load_ref nsource VSS sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN8 ctl cascode foot_out VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MP3, MP4: L = 6 um sets most of the output resistance, W = 8 um keeps the mirror pole near 3 MHz
 XMP3 mirror mirror VDD VDD sg13_lv_pmos w=8u l=6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMP4 VG mirror VDD VDD sg13_lv_pmos w=8u l=6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4 ctl mirror VDD VDD sg13_lv_pmos w=8u l=6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * CASCODE BIAS
 * MNB2 in triode under MNB1 puts the cascode feet about 0.2 V above VSS
@@ -93,40 +87,69 @@ XMNB1 cascode cascode cascode_foot VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0
 XMNB2 cascode_foot cascode VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * COMPENSATION
-* Rz 160 kOhm (615 squares) for gm*Rz = 5.5, Cc 20 pF for the zero at 50 kHz. The zero sets the
-* slow closed-loop pole, so at 25 kHz the tail after wake-up outlasted the 8 us budget.
-* CVG is 0.45 pF, not more, to keep the pole at VG near 1.8 MHz.
-* Cc and CVG go to VDD, MPP's source.
-XRZ VG zero VSS rppd w=1u l=615u
-XCC zero VDD cap_cmim w=115.5u l=115.5u
-XCVG VG VDD cap_cmim w=17.32u l=17.32u
+XRZ ctl zero VSS rppd w=1u l=750u
+XCC zero VSS cap_cmim w=62u l=62u
+
+* TRANSCONDUCTOR
+XMG VG ctl gsource VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRS gsource gfoot VSS rppd w=1u l=90u
+XMGS gfoot ENI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCS gsource VSS cap_cmim w=55u l=55u
+XMPS VG pbias vdd_bias VDD sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* PASS DEVICE REFERENCE
+XMD VG VG VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCVG VG VDD cap_cmim w=12u l=12u
 
 * WAKE-UP PRESET
-* MR is a quarter of MPP (two 2 um fingers, L = 0.13 um), diode-connected on zero.
-* MS sinks 16 reference units, 18 uA at tt, so zero is held at the level of
-* MPP at about 70 uA, midway in VG between no load and 100 uA, which halves the
-* largest integrator error that the loop must work off after RUN (0.65 V against
-* 0.73 V and 0.57 V in regulation at tt). VG follows through MHG1-2. In power-down VG and zero
-* sit at VDD with Cc empty, and at wake-up MS pulls them down in 1-2 us, so VG
-* never dips below the preset.
-XMRH preset_top holdb VDD VDD sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMR zero zero preset_top VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMS zero sink_gate sink_source VSS sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-* MS is switched at its gate as well as its source. Switched at its source
-* alone, it couples the release edge into nbias and kicks VG by several mV.
-XMSG1 sink_gate hold nbias VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSG2 sink_gate holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSS sink_source hold VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* hold switch on VG: 1 um, for about 1 mV of injection at the release
-XMHG1 VG hold zero VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMHG2 VG holdb zero VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR preset preset_gate vdd_bias VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMRG1 preset_gate hold pbias VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRG2 preset_gate holdb pbias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRG3 preset_gate hold vdd_bias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPB2 preset boost_gate vdd_bias VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=42.92u pd=34.24u
+XMBG1 boost_gate boost pbias VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBG2 boost_gate boostb pbias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBG3 boost_gate boost vdd_bias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBS1N boostb hold boost_stack VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBS2N boost_stack okb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBS1P boostb hold VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBS2P boostb okb VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBS3N boost boostb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBS3P boost boostb VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGR preset preset rsource VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRSR rsource VSS VSS rppd w=1u l=90u
+XMHZ1 zero hold preset VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHZ2 zero holdb preset VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHC1 ctl hold preset VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMHC2 ctl holdb preset VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* BIAS GOOD
+XMSE1 sense_top holdb VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSE2 sense VG sense_top VDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSE3 sense nbias VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSE4 sense enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBI1N senseb sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBI1P senseb sense VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBN1N set senseb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBN2N set start VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBN1P set_stack senseb VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBN2P set start set_stack VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBA1N okb ENI ok_stack VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBA2N ok_stack set VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBA3N ok_stack BIASOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBA1P okb ENI VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBA2P ok_latch set VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBA3P okb BIASOK ok_latch VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBO1N BIASOK okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBO1P BIASOK okb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POWER-DOWN
-* VG to VDD turns MPP off, and zero follows through Rz
 XMPD VG ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCD ctl enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS
 XCW1 VG VSS cparasitic c=10f
 XCW2 zero VSS cparasitic c=20f
 XCW3 VFB VSS cparasitic c=5f
+XCW4 ctl VSS cparasitic c=10f
 .ends ota

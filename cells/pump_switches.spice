@@ -19,9 +19,9 @@ XMW2 NW CT VOUT NW sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * PASS DEVICE
 * MPP: 300 uA with 0.15 V across it at ss 125 C and VG near VSS
-XMPP VDRV VG VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMPP VDRV VG VDD VDD sg13_lv_pmos w=40u l=0.2u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
 * VDRV reservoir, 2 pF, against the drop at each transfer start
-XCD VDRV VSS cap_cmim w=36.5u l=36.5u
+XCD VDRV VSS cap_cmim w=115u l=115u
 
 * FLYING CAPACITOR
 * 100 pF; bottom plate (Metal5) on CB, the node driven by M3 and M4

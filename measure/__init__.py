@@ -3,6 +3,7 @@ from .liberty import (cell_leakage, leakage_current, pin_current, pin_energy, re
                       yosys_cell_counts)
 from .loop import crossover, fit_tones, loop_gain, phase_margin, pick_tones
 from .settling import settling_time
+from .response import drift, moving_mean, step_response
 from .spectrum import largest_tone, tone_reduction, welch
 from .supply import efficiency, supply_current
 from .window import clip, maximum, mean, minimum, peak_to_peak
