@@ -16,7 +16,7 @@ SHAPER_MINUTES = 10
 
 
 def shaper_current_ua(run):
-    """The shaper's power-down current: its netlist simulated at this run's corner (powerdown_shaper.sp)."""
+    """The shaper's power-down current: its netlist behind shaper_supply at this run's corner (powerdown_shaper.sp)."""
     kit_cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     for path in (SHAPER_DECK, SHAPER_NETLIST, kit_cells):
         if not path.is_file():
@@ -25,7 +25,8 @@ def shaper_current_ua(run):
         raise measure.MeasureError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
     title, body = SHAPER_DECK.read_text().split("\n", 1)
     header = measure.corner_header((run / "run.sp").read_text())
-    includes = [f".include {kit_cells}", f".include {SHAPER_NETLIST.resolve()}"]
+    # cells.spice brings shaper_supply; its copies of the kit's buffers repeat the kit's and are ignored
+    includes = [f".include {kit_cells}", ".include cells.spice", f".include {SHAPER_NETLIST.resolve()}"]
     deck = run / "powerdown_shaper.sp"
     deck.write_text("\n".join([title, *header, *includes, body]))
     log = run / "powerdown_shaper.log"

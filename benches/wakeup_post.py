@@ -1,20 +1,46 @@
 import os
+import sys
 from pathlib import Path
 
 import measure
 from benches.figures import print_figure
 
 EN_RISE = 200e-9
-FINAL = (12.2e-6, 14.2e-6)
+FINAL = (8.5e-6, 9.5e-6)
+GLITCH = (9.5e-6, 10.5e-6)
+SHORT_PD_END = 10.7e-6
+SETTLED = 0.5e-6
 
 run = Path(os.environ["SIGNOFF_DIR"])
 waves = measure.read_raw(run / "wakeup.raw")
 time, end = waves["time"], waves["time"][-1]
+vout = waves["v(vout)"]
+failures = []
 
 # WAKE-UP
-print_figure("wakeup_us", 1e6 * measure.settling_time(time, waves["v(vout)"], EN_RISE, 2, final_window=FINAL))
-print_figure("vout_final_v", measure.mean(time, waves["v(vout)"], *FINAL))
-print_figure("vout_peak_v", measure.maximum(time, waves["v(vout)"], EN_RISE, end))
+# Taken on the record up to the EN-low pulse, so the output must have settled by 8.5 us.
+t, v = measure.clip(time, vout, 0, FINAL[1])
+final = measure.mean(time, vout, *FINAL)
+print_figure("vout_final_v", final)
+print_figure("vout_peak_v", measure.maximum(time, vout, EN_RISE, FINAL[1]))
+try:
+    print_figure("wakeup_us", 1e6 * measure.settling_time(t, v, EN_RISE, 2, final=final, hold=FINAL[1] - FINAL[0]))
+except measure.MeasureError as error:
+    failures.append(f"wakeup_us: {error}")
+
+# 50 NS EN-LOW PULSE
+print_figure("glitch_vout_min_v", measure.minimum(time, vout, *GLITCH))
+print_figure("glitch_vout_max_v", measure.maximum(time, vout, *GLITCH))
+
+# 200 NS POWER-DOWN
+print_figure("short_pd_vout_min_v", measure.minimum(time, vout, GLITCH[1], end))
+back = measure.mean(time, vout, end - SETTLED, end)
+print_figure("short_pd_error_pct", 100 * abs(back - final) / final)
+try:
+    print_figure("short_pd_recovery_us",
+                 1e6 * measure.settling_time(time, vout, SHORT_PD_END, 2, final=final, hold=SETTLED))
+except measure.MeasureError as error:
+    failures.append(f"short_pd_recovery_us: {error}")
 
 # DEVICE STRESS
 devices = measure.lv_devices((run / "run.log").read_text())
@@ -26,3 +52,6 @@ print_figure("g1_max_v", measure.node_extreme(waves, "xdut.g1", 0, end, lowest=F
 (run / "wakeup.raw").unlink()
 
 print_figure("cpu_s", measure.cpu_seconds(run / "run.log"))
+for failure in failures:
+    print(failure, file=sys.stderr)
+sys.exit(1 if failures else 0)

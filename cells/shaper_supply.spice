@@ -6,19 +6,22 @@ XIEN ENIB ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XIEP ENIB ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POWER SWITCH
-* header: about 200 ohm at ss -40 C against the shaper's 27 uA mean; L = 0.2 um for less leakage off
+* header: about 200 ohm at ss -40 C against the shaper's 27 uA mean (19 uA at ss -40 C, 35 uA at ff 125 C
+* on the cells' transistors); L = 0.2 um for less leakage off
 XMH VDDS ENIB VDD VDD sg13_lv_pmos w=10u l=0.2u ng=2 as=1.9p ad=1.7p ps=13.8u pd=6.9u
 * VDDS to VSS while off, so that no gate on the rail floats
 XMP VDDS ENIB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 5 pF decoupling against the clock edges
-XCD VDDS VSS cap_cmim w=57.7u l=57.7u
+* 10 pF decoupling: the cells take up to 0.7 pC at one CLK edge where several clock domains switch, which
+* pulled VDDS down by 8 % (ss -40 C) and 11 % (ff 125 C) with 5 pF
+XCD VDDS VSS cap_cmim w=81.6u l=81.6u
 
 * RAIL GOOD
 * SHEN rises about 50 ns after ENI and falls with it: the shaper's reset holds until VDDS is back
 XRD ENI RDLY VSS rppd w=0.5u l=192u
 XCR RDLY VSS cap_cmim w=18.3u l=18.3u
-XNA1 SHENA ENI SNA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNA2 SNA RDLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ENI, which falls first, at the foot of the stack
+XNA1 SHENA RDLY SNA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNA2 SNA ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNA3 SHENA ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNA4 SHENA RDLY VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XISN SHEN SHENA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -7,6 +7,7 @@ from .spectrum import largest_tone, tone_reduction, welch
 from .supply import efficiency, supply_current
 from .window import clip, maximum, mean, minimum, peak_to_peak
 from .wrdata import read_wrdata
+from .edges import edge_offset, edge_times
 from .gaps import Interval, crossings, gap, on_intervals, values_at_crossings
 from .raw import read_raw
 from .runlog import corner_header, cpu_seconds
