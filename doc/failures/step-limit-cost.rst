@@ -1,0 +1,79 @@
+Cost of the 200 ps step limit
+=============================
+
+The whole-macro decks run at 15 to 19 CPU s per simulated us under ``tran 2n T 0 200p`` (see
+"Timestep too small in long runs"). We looked for a cheaper cure that still runs through, on
+copies of the regulation deck (gate driver after "Gate driver nodes pulled past the rails",
+100 uA) cut to 8 us, and on whole 26.1 us runs. All figures are from the schematic.
+
+Cause of the stops
+------------------
+
+A copy at ss_cold and 125 C without the step limit stops at 6.757 us, every time. A rerun with
+every node kept shows the last accepted steps growing to 838 ps and 634 ps while XTE ramped slowly.
+The last of them took XT from 0 to 1.0 V, flipped the G2 level shifter (L2 from 1.75 to 0.45 V)
+and started G2A, all inside one step. Newton then failed at every smaller step down to the least
+one. The charge tolerance of 1 pC is a thousand times the charge on a gate driver node, so the
+truncation error of such nodes never limits the step, and only the step limit keeps a regenerative
+flip from landing inside one step. ``itl4 = 50`` stops
+at the same instant, so the iteration count is not what fails.
+
+Where the time goes
+-------------------
+
+In the 200 ps copy, loading the devices takes 107 of the 119 CPU s (factor 6.3 s, solve 1.7 s),
+about 0.73 ms per Newton iteration, with 3.0 iterations per time point. KLU in place of Sparse
+changed nothing (14.3 against 14.9 s/us). A step limit or a truncation-error limit that is looser
+cuts the time points, but each remaining point then takes more iterations (4.4 at ``trtol`` 20).
+Between 1.3k and 1.8k points per us fall on the switching edges under every setting tried.
+
+Tried
+-----
+
+Note that with any XSPICE device ngspice lowers ``trtol`` to 1, and that ``xtrtol`` in the options
+line overrides it. Window 6.1 to 8 us; the 200 ps copy reads 1.76257 V and 49.64 mV at ss_cold
+125 C, and the 200 ps whole run 1.79626 V and 27.30 mV at ff_hot in that window.
+
+============================================  =========  ========  =======  ==========  ==========
+Options, step limit                           Corner     Stopped   s/us     Mean (V)    Ripple (mV)
+============================================  =========  ========  =======  ==========  ==========
+as now, 200 ps                                ss 125 C   no        14.9     1.76257     49.64
+as now, ``klu``, 200 ps                       ss 125 C   no        14.3     1.76257     49.64
+as now, no limit                              ss 125 C   6.757 us  11.5
+as now, no limit                              ff_hot     no        10.8     1.79634     27.56
+as now, no limit                              tt         no        11.4     1.78046     39.63
+default ``chgtol``, no limit                  ss 125 C   no        24.3     1.76276     49.48
+default ``chgtol``, no limit                  ff_hot     no        24.7     1.79642     27.20
+default ``chgtol``, ``xtrtol=7``              ss 125 C   no        14.1     1.76262     49.77
+default ``chgtol``, ``xtrtol=7``              ff_hot     no        13.9     1.79642     27.13
+as above, ``klu``                             ss 125 C   no        14.3     1.76263     49.76
+``chgtol=3e-14 xtrtol=7``                     ss 125 C   no        13.5     1.76271     49.97
+``chgtol=1e-13 xtrtol=7``                     ss 125 C   7.103 us  9.5
+``chgtol=1e-13 xtrtol=7``                     ff_hot     no        8.9      1.79605     27.30
+``chgtol=1e-13 xtrtol=7 itl4=50``             ss 125 C   7.103 us  11.4
+default ``chgtol``, ``xtrtol=7 reltol=2e-3``  ss 125 C   no        11.6     1.76217     50.06
+default ``chgtol``, ``xtrtol=7``, trap        ss 125 C   no        10.6     1.76336     49.25
+default ``chgtol``, ``xtrtol=20``             ss 125 C   no        11.3     1.76256     49.31
+default ``chgtol``, ``xtrtol=20``             ff_hot     no        10.4     1.79637     26.75
+default ``chgtol``, ``xtrtol=20 klu``         ss 125 C   no        10.5     1.76253     49.24
+============================================  =========  ========  =======  ==========  ==========
+
+Whole 26.1 us runs, 100 uA:
+
+- Default ``chgtol`` with ``xtrtol=20``, no limit: stopped at 15.93 us at tt and at 9.27 us at
+  ss_cold (10.7 and 11.4 s/us up to the stop).
+- The present options with a 400 ps limit: ran through at tt (13.8 s/us; 1.79854 V and 27.02 mV
+  against 1.79849 V and 27.55 mV at 200 ps, 16.0 s/us), stopped at 5.45 us at ss_cold.
+
+Result
+------
+
+No setting tried is both cheaper by a clear factor and free of stops. The ones that run through
+every copy (default or 3e-14 charge tolerance with ``xtrtol=7``) cost as much as the 200 ps limit,
+and the ones that cost 1.3 to 1.7 times less stopped somewhere. The step limit stays. Since the
+device loads set the cost, a real gain needs fewer time points on the switching edges or cheaper
+devices (fewer PSP instances in the whole-macro decks, for example a behavioural load and
+threshold references), not solver options.
+
+A side effect of ``chgtol = 1e-12`` is recorded in "Gate driver nodes pulled past the rails": a
+node held only through a device near its threshold drifts by about 0.1 V per ns at ff_hot.
