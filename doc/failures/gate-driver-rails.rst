@@ -37,7 +37,8 @@ Fix:
 - XS3 and XS4 have their weak side as a short switch in series with a long device on a rail.
 - XS1 and XS2B are 0.7 um wide instead of 1 um.
 
-Result, from the reruns of the same decks with every node kept (schematic, 100 uA):
+Result: ``signoff sim ... wakeup`` and ``powerdown`` at each corner (schematic, 100 uA), the
+gate driver's devices read from the waveforms of the same runs:
 
 =========  =============================  ============================  =====================
 Corner     Gate driver, wake-up           Gate driver, power-down       Wake-up time
@@ -47,8 +48,10 @@ ss_cold    1.177 V                        1.183 V                       7.41 us 
 ff_hot     1.372 V (was 1.651 V)          1.378 V                       4.45 us (was 4.53 us)
 =========  =============================  ============================  =====================
 
-The gaps in the block deck moved from 2.35, 3.94, 2.83 and 2.79 ns to 2.23, 3.75, 2.52 and 2.66
-ns at tt, and the smallest at ff_hot from 2.13 to 1.66 ns.
+In ``signoff sim ... regulation --at iload=1e-4`` the smallest gap is 1.66 ns at ff_hot (was
+2.12 ns) and 3.70 ns at ss_cold, CT ends 1.4 mV short at ff_hot and 5.2 mV at ss_cold and 125 C,
+and VOUT is 1.7970, 1.7969 and 1.7955 V at ff_hot, ss_cold and ss_cold 125 C. The same deck at tt
+gives 1.7985 V, 47.5 % and a smallest gap of 2.25 ns.
 
 Still open at ff_hot: at 1.32 V every lv node overshoots its rail by 30 to 60 mV at a fast edge,
 through the gate-drain capacitance of the device that drives it, also in the kit's own cells
