@@ -15,7 +15,7 @@ Vdd vdd 0 PWL(0 {vstart} {tsupply} {vdd})
 Xdut refs fb vg eni run vdd 0 biasok ota
 
 * PASS DEVICE LOAD
-XMPP drv vg vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMPP drv vg vdd vdd sg13_lv_pmos w=40u l=0.2u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
 Edrv drv_source 0 vdd 0 0.75
 Rdrv drv_source drv 1k
 

@@ -15,9 +15,9 @@ XMLH5 hold holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XMLH6 hold holdb VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIAS HEADER
-* Every PMOS on pbias hangs from vdd_bias. Off, this header leaks about 5 nA at
+* Every PMOS on pbias hangs from vdd_bias. Off, this header leaks about 20 nA at
 * ff_hot, where the PMOS under it would leak far more straight from VDD.
-* 16 um for about 10 mV at the 18 uA that it carries during the preset.
+* 16 um for about 10 mV of drop at the 18 uA that it carries during the preset.
 XMHD vdd_bias enb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * REFERENCE
@@ -87,21 +87,37 @@ XMNB1 cascode cascode cascode_foot VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0
 XMNB2 cascode_foot cascode VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * COMPENSATION
+* The integrator is gm into Rz and Cc, so the loop's proportional gain gm*Rz is a ratio of Rz and RB.
+* Rz 195 kOhm (750 squares) for a crossover near 450 kHz, Cc 5.8 pF for the PI zero near 140 kHz.
 XRZ ctl zero VSS rppd w=1u l=750u
 XCC zero VSS cap_cmim w=62u l=62u
 
 * TRANSCONDUCTOR
+* MG sinks the diode's current from VG. RS (23 kOhm, 90 squares) times MG's body factor is about
+* twice MG's own 1/gm at no load, so the pass transconductance K*Gm stays within 0.60 to 0.78 mS
+* from no load to 100 uA at every corner (ota_block).
+* W/L = 4 keeps ctl above 0.35 V, where the output cascode still has headroom at ff_hot.
 XMG VG ctl gsource VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRS gsource gfoot VSS rppd w=1u l=90u
+* MGS: a leaking MG would draw from VDD through the diode in power-down
 XMGS gfoot ENI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CS bypasses RS above about 1.5 MHz, a lead of 10 to 15 degrees at the crossover
 XCS gsource VSS cap_cmim w=55u l=55u
+* standing current, about 2 uA, that bypasses the diode so that MG never runs dry at no load
 XMPS VG pbias vdd_bias VDD sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * PASS DEVICE REFERENCE
+* one finger of MPP, which has 40: the pass current is 40 times the diode's
 XMD VG VG VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCVG VG VDD cap_cmim w=12u l=12u
+* 0.38 pF against MPP's gate-drain charge at each transfer start; the pole at VG stays
+* near 2 MHz at no load, where the diode carries about 0.3 uA
+XCVG VG VDD cap_cmim w=16u l=16u
 
 * WAKE-UP PRESET
+* During hold, MGR, a copy of MG and RS, is fed about 4 uA and holds zero and ctl at the level of
+* MPP near 70 uA, midway between no load and 100 uA. MPB2 adds about 8 uA until the flag is set,
+* to charge Cc in time. Both sources are switched at their gates: switched at the source, the
+* release pulled pbias down by 12 mV and ctl by 41 mV.
 XMPR preset preset_gate vdd_bias VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMRG1 preset_gate hold pbias VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRG2 preset_gate holdb pbias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -110,6 +126,7 @@ XMPB2 preset boost_gate vdd_bias VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=
 XMBG1 boost_gate boost pbias VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBG2 boost_gate boostb pbias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBG3 boost_gate boost vdd_bias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* boost = hold and not BIASOK
 XBS1N boostb hold boost_stack VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBS2N boost_stack okb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBS1P boostb hold VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -118,22 +135,30 @@ XBS3N boost boostb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XBS3P boost boostb VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMGR preset preset rsource VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRSR rsource VSS VSS rppd w=1u l=90u
+* hold switches: the one on ctl is small, for a few mV of injection at the release
 XMHZ1 zero hold preset VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHZ2 zero holdb preset VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHC1 ctl hold preset VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMHC2 ctl holdb preset VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIAS GOOD
+* BIASOK is set once start has fallen and the diode carries more than half a reference unit,
+* which needs the reference running and ctl near its preset, and is held until ENI falls.
+* The sense device is powered only during hold: gated by BIASOK, it fought the latch and held
+* BIASOK at mid-rail at ss_cold.
 XMSE1 sense_top holdb VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSE2 sense VG sense_top VDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half a reference unit
 XMSE3 sense nbias VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSE4 sense enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBI1N senseb sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBI1P senseb sense VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* set = not (senseb or start)
 XBN1N set senseb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBN2N set start VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBN1P set_stack senseb VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBN2P set start set_stack VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* latch: okb = not (ENI and (set or BIASOK))
 XBA1N okb ENI ok_stack VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XBA2N ok_stack set VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XBA3N ok_stack BIASOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -144,6 +169,7 @@ XBO1N BIASOK okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XBO1P BIASOK okb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POWER-DOWN
+* VG to VDD turns MPP off; ctl to VSS turns MG off, and zero follows through Rz
 XMPD VG ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCD ctl enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -21,7 +21,7 @@ XMW2 NW CT VOUT NW sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * MPP: 300 uA with 0.15 V across it at ss 125 C and VG near VSS
 XMPP VDRV VG VDD VDD sg13_lv_pmos w=40u l=0.2u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
 * VDRV reservoir, 2 pF, against the drop at each transfer start
-XCD VDRV VSS cap_cmim w=115u l=115u
+XCD VDRV VSS cap_cmim w=141u l=141u
 
 * FLYING CAPACITOR
 * 100 pF; bottom plate (Metal5) on CB, the node driven by M3 and M4
