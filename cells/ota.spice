@@ -15,9 +15,8 @@ XMLH5 hold holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XMLH6 hold holdb VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIAS HEADER
-* Every PMOS on pbias hangs from vdd_bias. Off, this header leaks about 20 nA at
-* ff_hot, where the PMOS under it would leak far more straight from VDD.
-* 16 um for about 10 mV of drop at the 18 uA that it carries during the preset.
+* Every PMOS on pbias hangs from vdd_bias. 16 um for about 10 mV of drop at the 18 uA that it
+* carries during the preset. In power-down vdd_bias is held at VDD (see POWER-DOWN).
 XMHD vdd_bias enb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * REFERENCE
@@ -88,9 +87,9 @@ XMNB2 cascode_foot cascode VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.1
 
 * COMPENSATION
 * The integrator is gm into Rz and Cc, so the loop's proportional gain gm*Rz is a ratio of Rz and RB.
-* Rz 195 kOhm (750 squares) for a crossover near 450 kHz, Cc 5.8 pF for the PI zero near 140 kHz.
-XRZ ctl zero VSS rppd w=1u l=750u
-XCC zero VSS cap_cmim w=62u l=62u
+* Rz 177 kOhm (680 squares) for a crossover near 500 kHz, Cc 7.4 pF for the PI zero near 120 kHz.
+XRZ ctl zero VSS rppd w=1u l=680u
+XCC zero VSS cap_cmim w=70u l=70u
 
 * TRANSCONDUCTOR
 * MG sinks the diode's current from VG. RS (23 kOhm, 90 squares) times MG's body factor is about
@@ -101,8 +100,8 @@ XMG VG ctl gsource VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XRS gsource gfoot VSS rppd w=1u l=90u
 * MGS: a leaking MG would draw from VDD through the diode in power-down
 XMGS gfoot ENI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CS bypasses RS above about 1.5 MHz, a lead of 10 to 15 degrees at the crossover
-XCS gsource VSS cap_cmim w=55u l=55u
+* CS bypasses RS above about 1 MHz, a lead of 10 to 15 degrees at the crossover
+XCS gsource VSS cap_cmim w=65u l=65u
 * standing current, about 2 uA, that bypasses the diode so that MG never runs dry at no load
 XMPS VG pbias vdd_bias VDD sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
@@ -172,6 +171,11 @@ XBO1P BIASOK okb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * VG to VDD turns MPP off; ctl to VSS turns MG off, and zero follows through Rz
 XMPD VG ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCD ctl enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* vdd_bias and the sense supply are held at VDD. With vdd_bias left floating behind the header,
+* the operating point of the whole macro did not converge at ss_cold. Held, the PMOS under the
+* header leak about 60 nA more at ff_hot (0.32 uA for the OTA in ota_block).
+XMBP vdd_bias ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSEP sense_top ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS
 XCW1 VG VSS cparasitic c=10f

@@ -17,7 +17,9 @@ Tried in the block deck, tt: a smaller MPP (20 um) kicked 29.7 mV, and a larger 
 brought the kick under 10 mV only where the no-load phase margin fell to 43 to 48 degrees. With
 the smaller MPP the loop also wound up at slow, cold and 1.08 V, with VG at its floor of 0.39 V.
 
-Fix: VDRV carries 20 pF, so that MPP conducts through the whole period and VDRV swings 0.22 V
-(0.68 to 0.90 V at tt) without reaching VDD. The pass current is then continuous and about half
-its former peak, so the mirror ratio stays 1 : 40 with about the same diode current. The block
-deck gave 5.8 mV (tt), 7.8 mV (ss_cold) and 6.9 mV (ff_hot).
+Fix: VDRV carries 30 pF, so that MPP conducts through the whole period and VDRV stays below
+VDD (0.69 to 0.91 V at tt, 0.81 to 1.04 V at ss_cold, from the runs below).
+The pass current is then continuous and about half its former peak, so the mirror stays
+1 : 40 with about the same diode current. With 20 pF and 0.22 pF on VG the regulation run at tt
+still gave 10.4 mV, since the longest charge halves of the spread clock lift VDRV by 0.28 V. With
+30 pF and 0.38 pF on VG it gave 4.9 mV (tt), 7.3 mV (ss_cold) and 5.7 mV (ff_hot), 100 uA.
