@@ -33,12 +33,15 @@ XWRR run_rtl 0 cparasitic c=20f
 .model shaper_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
 .model shaper_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=2f t_rise=200p t_fall=200p
 
+* The cells' run stopped with "timestep too small" at 0.26 us (ff_hot) and 0.33 us (ss_cold) with steps of
+* at most 200 ps, and at 0.48 us (ff_hot) with 100 ps. It runs through with 100 ps and the tighter relative
+* tolerance, in 300 CPU s at ff_hot; 50 ps steps took 460 s.
+.option reltol=1e-4
+
 .save v(vdd) v(vdds) v(eni) v(shen) v(pclk) v(pclk_rtl) v(srun) v(run_rtl) i(vdd)
 
 .control
 set filetype=binary
-* Steps of at most 100 ps: with 200 ps the cells' run stopped with "timestep too small" at 0.26 us (ff_hot)
-* and 0.33 us (ss_cold).
 tran 1n 0.66u 0 100p
 write shaper_wake.raw
 rusage time

@@ -56,9 +56,10 @@ XMVC VLD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XVL1N VLOWB VLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XVL1P VLOWB VLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* POR = not (supply good and VOUT not lost). The shaper is held in reset by its enable SHEN in
-* power-down, so ENI is left out, and PGOOD, low in power-down, sits at the foot of the stack: VLOWB
-* falls first at a wake-up, and below PGOOD it left PRA floating at VSS and was kicked 0.2 V below it.
+* POR = not (supply good and VOUT not lost). PGOOD is low whenever ENI is, since PRV is then off, so
+* POR follows the filtered enable without taking ENI itself. PGOOD sits at the foot of the stack:
+* VLOWB falls first at a wake-up, and with VLOWB at the foot PRA was left floating at VSS and kicked
+* 0.2 V below it.
 XPR1N POR VLOWB PRA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPR2N PRA PGOOD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPR1P POR VLOWB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -91,7 +92,7 @@ XLI1N PREN PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XLI1P PREN PRE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XLI2N PRE PREN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XLI2P PRE PREN VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* set and reset, each ten times the weak PMOS
+* set and reset, each with about ten times the current of the weak PMOS that it overrides
 XLS PREN VLD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLR1 PRE RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLR2 PRE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

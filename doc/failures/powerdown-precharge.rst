@@ -10,7 +10,8 @@ hv PMOS from the well node to MPC's gate, gated by ENI. At ss and -40 C its thre
 the 1.08 V that it gets, so MPC's gate is left low, MPC stays on from VDD into VOUT, and the
 discharge NMOS XMDV draws the current against it.
 
-Fix, not built yet: drive MPC's gate in power-down with a device that has the whole supply as
-overdrive at ss -40 C (an lv PMOS from VDD once VOUT is below VDD, or a level-shifted gate), and
-check it in ``powerdown`` at every corner. Until then the row ``powerdown_current`` stands in the
-pending list with this figure.
+Fix: in power-down MPC's gate is pulled to VDD by two lv PMOS in series, XPCE (gated by ENI) and
+XPCV (gated by VOUT), which have the whole supply as overdrive once VOUT is below VDD, while XPCT holds
+the gate at VOUT as long as VOUT is above VDD. XPCR, the pull-up to VOUT in operation, is open in
+power-down. ``signoff sim signoff/enkshapedpump.toml powerdown`` (schematic, shaper behind its power
+switch): 0.0049 uA at ss_cold, 1.24 uA at ff_hot.

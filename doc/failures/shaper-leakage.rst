@@ -12,7 +12,8 @@ Cause: the plan budgeted the shaper's power-down current at 0.3 uA from the cloc
 ff and 125 C the lv cells' subthreshold leakage, not the clock, is the current, and it grows about
 a hundredfold from -40 C.
 
-Fix, not built yet: switch the shaper's supply off in power-down (a header on VDD, gated by the
-enable, with a decoupling capacitor on the switched rail) and clamp its outputs low while the rail
-is off, since the buffers on PCLK and RUN would otherwise see floating inputs; reset the flops as
-the rail returns. Until then the row ``powerdown_current`` stands in the pending list.
+Fix: the shaper's cells sit on VDDS behind the header of ``shaper_supply`` (10 um, L = 0.2 um), which
+opens in power-down while an NMOS pulls VDDS to VSS; PCLK and RUN are clamped low, and SHEN, ENI
+delayed by about 50 ns, holds the reset until VDDS is back. ``powerdown_shaper.sp`` now puts the cells
+behind ``shaper_supply``. ``signoff sim signoff/enkshapedpump.toml powerdown --corner ff_hot``
+(schematic): 0.11 uA for the switched shaper, 1.24 uA in all.

@@ -28,3 +28,8 @@ wired node's estimated load), the shaper model's 300 ps output delay and 200 ps 
 a cell would have, and M4 turning on only once M2 is sensed on at the transfer start.
 
 A new stop of this kind fails CI; it is never skipped.
+
+Seen again in ``shaper_wake`` (the shaper's 201 cells on transistors, waking): with steps of at most
+200 ps the run stopped at 0.26 us (ff_hot) and 0.33 us (ss_cold), and with 100 ps at 0.48 us (ff_hot),
+each at a PCLK edge. That deck alone sets ``reltol=1e-4`` beside the 100 ps limit and runs through in
+about 300 CPU s a corner; 50 ps steps also ran through, in 460 s.
