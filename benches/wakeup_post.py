@@ -6,9 +6,9 @@ import measure
 from benches.figures import print_figure
 
 EN_RISE = 200e-9
-FINAL = (8.5e-6, 9.5e-6)
-GLITCH = (9.5e-6, 10.5e-6)
-SHORT_PD_END = 10.7e-6
+FINAL = (11e-6, 12e-6)
+GLITCH = (12e-6, 13e-6)
+SHORT_PD_END = 13.2e-6
 SETTLED = 0.5e-6
 
 run = Path(os.environ["SIGNOFF_DIR"])
@@ -18,7 +18,7 @@ vout = waves["v(vout)"]
 failures = []
 
 # WAKE-UP
-# Taken on the record up to the EN-low pulse, so the output must have settled by 8.5 us.
+# Taken on the record up to the EN-low pulse, so the output must have settled by 11 us.
 t, v = measure.clip(time, vout, 0, FINAL[1])
 final = measure.mean(time, vout, *FINAL)
 print_figure("vout_final_v", final)

@@ -16,6 +16,23 @@ Causes, read from the stress report of each run:
   VOUT) when EN falls, and VOUT is discharged through 4 kOhm faster than the well follows, so gate
   to drain reaches 1.77 V.
 
-Fix, not built yet: order the stacks so that the device switched last sits at the output, or keep
-the inner node driven; give MPC a gate that follows VOUT down, or make it hv with more width. The
-rows ``wakeup_lv`` and ``powerdown_lv`` stand in the pending list until then.
+Fix in the start-up block:
+
+- MPC's gate is pulled to VSS only while the precharge latch is set, which needs VOUT below VDD.
+  Otherwise it follows the higher of VDD and VOUT within an lv threshold (XPCT, XPCE, XPCV), and the
+  well switches are lv, so that the well follows too. ``signoff sim signoff/enkshapedpump.toml
+  powerdown --corner ff_hot`` (schematic), rerun in a scratch copy to list every device: MPC sees
+  1.320 V at most (1.77 V before).
+- The power-on reset's weak pull-up hangs from VDD instead of the switched rail PRV: switched on with
+  PRV, its channel charge pulled PDET to -0.3 V. It now sees VDD at most (1.65 V before).
+
+What remains, from the same ff_hot power-down run: 140 of 181 lv devices are above 1.32 V. The worst
+are the gate driver's NMOS stacks (XC1N 1.64 V and its neighbours), the pump's M4 (1.42 V, drain to
+bulk) and the OTA's MN8 (1.41 V) and its start-up and bias-good devices, which are another block's.
+Every other device, the start-up block and ``shaper_supply`` included, is below 1.36 V. Those figures
+are the overshoot of an ordinary switching gate: at ff_hot VDD is 1.32 V, exactly the limit, and an
+output kicked 20 to 40 mV past a rail by its own input edge (Miller coupling) puts its devices above
+the limit. The kit's buffers behind the shaper (1.353 V) and the EN input inverter, driven by the
+testbench's 200 ps edge (1.347 V), are the highest of these. The rows ``powerdown_lv``,
+``wakeup_lv`` and ``wakeup_lv_noload`` therefore stay open until the gate driver's stacks are fixed,
+and even then most switching gates exceed the limit at ff_hot by this overshoot alone.
