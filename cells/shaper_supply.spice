@@ -6,8 +6,8 @@ XIEN ENIB ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XIEP ENIB ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POWER SWITCH
-* header: about 200 ohm at ss -40 C against the shaper's 27 uA mean (19 uA at ss -40 C, 35 uA at ff 125 C
-* on the cells' transistors); L = 0.2 um for less leakage off
+* header: about 200 ohm at ss -40 C against the shaper's mean current (27 uA by OpenSTA, 19 to 35 uA on
+* the cells' transistors). L = 0.2 um, so that the switched rail draws about 0.1 uA off at ff 125 C.
 XMH VDDS ENIB VDD VDD sg13_lv_pmos w=10u l=0.2u ng=2 as=1.9p ad=1.7p ps=13.8u pd=6.9u
 * VDDS to VSS while off, so that no gate on the rail floats
 XMP VDDS ENIB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
