@@ -2,6 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before design work, and a second review of the plan added two cases (S1, S2).
+The first whole circuit was then reviewed from its netlists, testbenches and a whole sign-off run
+(F1 to F8), and the plan it changed was reviewed once more (F9 to F14).
 Each finding has a fix in the design and a testbench or run that shows it. Rows named in the last
 column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet stands in
 ``signoff/pending``. Figures are in the README, each with the run that made it.
@@ -117,3 +119,99 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - Slow devices at 1.08 V are weakest at 125 C, a crossing that no locked corner reaches.
      - Switches sized for the hot end (M1 61 ohm, M3 23 ohm, M2 122 ohm at ss 125 C).
      - rows ``function_ss_hot`` and ``ct_shortfall_hot`` (ss_cold corner run at 125 C).
+   * - F1
+     - serious
+     - The power-on reset took EN through two inverters, not through the EN filter, so a 50 ns
+       EN-low pulse reset the shaper and VOUT fell to 1.167 V.
+     - The power-on reset takes the filtered enable, as every other block does.
+     - ``wakeup`` gives a 50 ns EN-low pulse once VOUT has settled: rows ``en_glitch_low`` and
+       ``en_glitch_high`` at every corner.
+   * - F2
+     - serious
+     - At ss -40 C the precharge switch stayed on in power-down against the VOUT discharge
+       (166.5 uA).
+     - The precharge switch's gate is pulled to VDD in power-down by a device with the whole
+       supply as overdrive, and follows the higher of VDD and VOUT otherwise.
+     - ``powerdown``: row ``powerdown_current`` at every corner.
+   * - F3
+     - serious
+     - At ff_hot the shaper's cells leaked 6.8 uA in power-down.
+     - The shaper's cells sit on VDDS behind a header (``shaper_supply``) that opens in
+       power-down. PCLK and SRUN are clamped low while VDDS is off, and the shaper's enable SHEN
+       rises only once VDDS is back.
+     - ``powerdown`` simulates the synthesised shaper on the kit's cell transistors behind the
+       switch: row ``powerdown_current``. ``shaper_wake`` wakes the switched shaper on
+       transistors beside its RTL at ss_cold and ff_hot: rows ``shaper_wake_rail`` and
+       ``shaper_wake_edges``.
+   * - F4
+     - serious
+     - The PI zero at 50 kHz left a closed-loop tail of about 3 us, so VOUT still drifted 10 mV
+       across the ripple window at ss_cold and wake-up took 7.41 us.
+     - Current-mode pass device (F9), zero near a third of the crossover.
+     - ``regulation`` prints ``drift_mv``: row ``vout_drift``; rows ``wakeup``, ``ripple``,
+       ``phase_margin``; the ``load_step`` run.
+   * - F5
+     - serious
+     - lv devices saw 1.77 V in power-down (the precharge PMOS) and 1.65 V at wake-up (stack
+       nodes in the gate driver).
+     - The precharge PMOS's gate and well follow the higher of VDD and VOUT; keepers hold the
+       gate driver's stack nodes; no long device switches in a delay stage.
+     - ``powerdown`` and ``wakeup`` print the highest voltage across any lv device: rows
+       ``powerdown_lv``, ``wakeup_lv``, ``wakeup_lv_noload``.
+   * - F6
+     - minor
+     - VG's kick was 14.6 mV at ff_hot.
+     - VG is now a diode-connected node that the pass device mirrors, with a low impedance.
+     - row ``vg_kick`` at every corner.
+   * - F7
+     - serious
+     - CI took 49 minutes on 8 cores before any extraction.
+     - Shorter settling (F4), shorter accuracy, regulation and loop windows. No cheaper cure for
+       the 200 ps step limit was found (design failure "Cost of the 200 ps step limit").
+     - CI wall time in the README; every testbench prints ``cpu_s``.
+   * - F8
+     - minor
+     - Efficiency was 47.3 % at tt before any layout parasitic, and the shaper drew 27.1 uA
+       against 15 uA budgeted.
+     - Kept; the extracted run decides.
+     - row ``efficiency`` (on the extracted core once it is drawn).
+   * - F9
+     - fatal
+     - A PI controller on a plant whose gain follows the load 14 : 1 cannot keep a 1 us time
+       constant and 45 deg of margin at both loads.
+     - The OTA drives a degenerated transconductor into a diode-connected PMOS that the pass
+       device mirrors at 1 : 40, so the plant no longer follows the load.
+     - ``loop`` prints ``crossover_khz`` at 0 and 100 uA: row ``phase_margin``; the ``load_step``
+       run.
+   * - F10
+     - serious
+     - The fixed 32-period RUN hold left the wake-up budget about 1.2 us short.
+     - RUN is the shaper's run, 8 pump periods after its reset release, and the OTA's bias-good
+       flag; soft-start from VOUT/6 at RUN.
+     - row ``wakeup`` at every corner (budget 6 us, limit 8 us).
+   * - F11
+     - serious
+     - With the shaper's header open, VDDS would float and an always-on gate that senses it
+       would draw up to 50 uA at ff_hot.
+     - VDDS is pulled to VSS in power-down; SHEN is a delayed copy of the header's enable.
+     - ``powerdown`` (the shaper's cells behind the switch) and ``shaper_wake``.
+   * - F12
+     - serious
+     - A short power-down left VOUT above VDD while the precharge closed, which drained VOUT into
+       VDD and put 1.75 V across an lv switch.
+     - The precharge is enabled by a latch that is set only when VOUT is found below VDD, and
+       cleared by RUN or power-down.
+     - ``wakeup`` gives a 200 ns power-down once VOUT has settled: row ``short_powerdown`` at 0
+       and 100 uA at ss_cold and ff_hot; rows ``wakeup_lv`` and ``wakeup_lv_noload``.
+   * - F13
+     - serious
+     - The planned runs added up to about 35 minutes on 8 cores before the extracted core.
+     - Loop record of 14 us once the crossover is above 300 kHz; accuracy and regulation
+       windows moved up once the loop settles.
+     - CI wall time in the README (with F7).
+   * - F14
+     - minor
+     - The shaper's reset is released asynchronously to the running clock.
+     - A two-flop synchroniser on the gated clock releases the period counter; SHEN holds the
+       asynchronous clear until VDDS is back.
+     - ``make shaper-check``; ``shaper_wake`` (PCLK's first edges against the RTL's).
