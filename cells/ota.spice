@@ -87,8 +87,8 @@ XMNB2 cascode_foot cascode VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.1
 
 * COMPENSATION
 * The integrator is gm into Rz and Cc, so the loop's proportional gain gm*Rz is a ratio of Rz and RB.
-* Rz 177 kOhm (680 squares) for a crossover near 500 kHz, Cc 7.4 pF for the PI zero near 120 kHz.
-XRZ ctl zero VSS rppd w=1u l=680u
+* Rz 195 kOhm (750 squares) for a crossover of 350 to 700 kHz, Cc 7.4 pF for the PI zero near 110 kHz.
+XRZ ctl zero VSS rppd w=1u l=750u
 XCC zero VSS cap_cmim w=70u l=70u
 
 * TRANSCONDUCTOR

@@ -22,11 +22,11 @@ XMW2 NW CT VOUT NW sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * for 0.27 V across it at the transfer start at ss_cold, 100 uA; it leaves saturation late in the
 * longest charge halves there, where the integrator still holds the mean.
 XMPP VDRV VG VDD VDD sg13_lv_pmos w=40u l=0.2u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
-* VDRV reservoir, 30 pF: MPP charges it through the charge half and it empties into CB at the
-* transfer start, so MPP conducts all period and VDRV stays below VDD (0.91 V at most at tt).
-* With 2 pF, VDRV reached VDD each period, MPP dropped out of saturation and its gate charge kicked
-* VG by 48 mV.
-XCD VDRV VSS cap_cmim w=141u l=141u
+* VDRV reservoir, 40 pF: MPP charges it through the charge half and it empties into CB at the
+* transfer start, so MPP conducts all period and VDRV stays below VDD (0.91 V at most at tt, 1.00 V
+* at ss_cold). With 2 pF, VDRV reached VDD each period, MPP dropped out of saturation and its gate
+* charge kicked VG by 48 mV; with 30 pF, VDRV reached 1.04 V at ss_cold and the loop gain fell.
+XCD VDRV VSS cap_cmim w=163u l=163u
 
 * FLYING CAPACITOR
 * 100 pF; bottom plate (Metal5) on CB, the node driven by M3 and M4
