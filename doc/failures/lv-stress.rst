@@ -29,7 +29,9 @@ Fix in the start-up block:
 What remains, from the same ff_hot power-down run: 140 of 181 lv devices are above 1.32 V. The worst
 are the gate driver's NMOS stacks (XC1N 1.64 V and its neighbours), the pump's M4 (1.42 V, drain to
 bulk) and the OTA's MN8 (1.41 V) and its start-up and bias-good devices, which are another block's.
-Every other device, the start-up block and ``shaper_supply`` included, is below 1.36 V. Those figures
+A scratch rerun of ``wakeup`` at ff_hot with no load (with its EN pulse and short power-down) adds the
+OTA's bias-good and start-up devices at the end of the short power-down (XMBG1, XMBG3 1.45 V, XMSP
+1.43 V). Every other device, the start-up block and ``shaper_supply`` included, is below 1.37 V. Those figures
 are the overshoot of an ordinary switching gate: at ff_hot VDD is 1.32 V, exactly the limit, and an
 output kicked 20 to 40 mV past a rail by its own input edge (Miller coupling) puts its devices above
 the limit. The kit's buffers behind the shaper (1.353 V) and the EN input inverter, driven by the
