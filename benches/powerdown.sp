@@ -10,7 +10,7 @@ Vref vrefs 0 0.3
 Rref vrefs vref 10k
 Vclk clks 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 Rclk clks clk 50
-Ven ens 0 pwl(0 0 100n 0 100.2n {vdd} 7u {vdd} 7.0002u 0)
+Ven ens 0 pwl(0 0 100n 0 100.2n {vdd} 5u {vdd} 5.0002u 0)
 Ren ens en 1k
 Vsp sps 0 {vdd}
 Rsp sps spread 1k
@@ -22,7 +22,7 @@ Xload vout 0 tb_load iref={iload}
 .control
 set filetype=binary
 * Steps of at most 200 ps: longer ones across a switching chain stopped the run (design failure "Timestep too small in long runs").
-tran 2n 13u 0 200p
+tran 2n 11u 0 200p
 write powerdown.raw
 listing expand
 rusage time

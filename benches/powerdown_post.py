@@ -6,8 +6,8 @@ from pathlib import Path
 import measure
 from benches.figures import print_figure
 
-EN_FALL = 7e-6
-WINDOW = (11e-6, 13e-6)
+EN_FALL = 5e-6
+WINDOW = (9e-6, 11e-6)
 LIBERTY = {"tt": "typ_1p20V_25C", "ss_cold": "slow_1p08V_125C", "ff_hot": "fast_1p32V_m40C"}
 
 SHAPER_DECK = Path("benches/powerdown_shaper.sp")

@@ -23,10 +23,10 @@ Xload vout 0 tb_load iref={iload}
 
 .control
 * Steps of at most 200 ps: longer ones across a switching chain stopped the run (design failure "Timestep too small in long runs").
-tran 2n 12u 0 200p
-meas tran vout_peak_v max v(vout) from=0.2u to=12u
-meas tran g1_peak_v max v(xdut.g1) from=0.2u to=12u
-meas tran vout_final_v avg v(vout) from=10u to=12u
+tran 2n 10u 0 200p
+meas tran vout_peak_v max v(vout) from=0.2u to=10u
+meas tran g1_peak_v max v(xdut.g1) from=0.2u to=10u
+meas tran vout_final_v avg v(vout) from=8u to=10u
 meas tran vg_at_clock_v find v(xdut.vg) at=3u
 rusage time
 .endc

@@ -5,9 +5,9 @@ import measure
 from benches.figures import print_figure
 
 EN_RISE = 200e-9
-FINAL = (11e-6, 12e-6)
-GLITCH = (12e-6, 13e-6)
-SHORT_PD_END = 13.2e-6
+FINAL = (7e-6, 8e-6)
+GLITCH = (8e-6, 9e-6)
+SHORT_PD_END = 9.2e-6
 SETTLED = 0.5e-6
 
 run = Path(os.environ["SIGNOFF_DIR"])
@@ -16,7 +16,7 @@ time, end = waves["time"], waves["time"][-1]
 vout = waves["v(vout)"]
 
 # WAKE-UP
-# Taken on the record up to the EN-low pulse, so the output must have settled by 11 us.
+# Taken on the record up to the EN-low pulse, so the output must have settled by 7 us.
 t, v = measure.clip(time, vout, 0, FINAL[1])
 final = measure.mean(time, vout, *FINAL)
 print_figure("vout_final_v", final)
