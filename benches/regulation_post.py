@@ -6,7 +6,7 @@ import numpy as np
 import measure
 from benches.figures import print_figure, shaper_current_ua, switch_drives
 
-WINDOW = (6.1e-6, 22.1e-6)
+WINDOW = (8.1e-6, 24.1e-6)
 PERIOD = 62.5e-9
 
 run = Path(os.environ["SIGNOFF_DIR"])
