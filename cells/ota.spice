@@ -36,7 +36,7 @@ XMN2 nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * With the reference off, start is pulled up by MSP (0.3 uA at tt, 20 um long)
 * and MSU pulls current from pbias into nbias. Once running, MSN sinks
 * one reference unit and holds start near VSS, so MSU is off.
-XMSU pbias start nbias VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSU pbias start nbias VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MSP: one 20 um device, not a stack of two: the stack's middle node floated, and the channel charge
 * that it gave up at the enable edge pumped it to -2.5 V, 3.7 V across an lv device
 XMSP start enb VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -121,10 +121,11 @@ XMPR preset preset_gate vdd_bias VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3
 XMRG1 preset_gate hold pbias VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRG2 preset_gate holdb pbias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRG3 preset_gate hold vdd_bias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPB2 preset boost_gate vdd_bias VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=42.92u pd=34.24u
+XMBH boost_top boostb VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMPB2 preset boost_gate boost_top VDD sg13_lv_pmos w=48u l=0.2u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 XMBG1 boost_gate boost pbias VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBG2 boost_gate boostb pbias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBG3 boost_gate boost vdd_bias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBG3 boost_gate boost VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * boost = hold and not BIASOK
 XBS1N boostb hold boost_stack VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBS2N boost_stack okb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
