@@ -15,7 +15,7 @@ XMLH5 hold holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XMLH6 hold holdb VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIAS HEADER
-* Every PMOS on pbias hangs from vdd_bias. 16 um for about 10 mV of drop at the 18 uA that it
+* Every PMOS on pbias hangs from vdd_bias. 16 um for under 10 mV of drop at the 12 uA that it
 * carries during the preset. In power-down vdd_bias is held at VDD (see POWER-DOWN).
 XMHD vdd_bias enb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
@@ -108,15 +108,17 @@ XMPS VG pbias vdd_bias VDD sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=2
 * PASS DEVICE REFERENCE
 * one finger of MPP, which has 40: the pass current is 40 times the diode's
 XMD VG VG VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.38 pF against MPP's gate-drain charge at each transfer start; the pole at VG stays
-* near 2 MHz at no load, where the diode carries about 0.3 uA
+* 0.38 pF against MPP's gate-drain charge at each transfer start; the pole at VG is 1.6 to
+* 2.3 MHz at no load, where the diode carries about 0.2 uA (ota_block)
 XCVG VG VDD cap_cmim w=16u l=16u
 
 * WAKE-UP PRESET
 * During hold, MGR, a copy of MG and RS, is fed about 4 uA and holds zero and ctl at the level of
-* MPP near 70 uA, midway between no load and 100 uA. MPB2 adds about 8 uA until the flag is set,
-* to charge Cc in time. Both sources are switched at their gates: switched at the source, the
-* release pulled pbias down by 12 mV and ctl by 41 mV.
+* MPP near 70 uA at tt (36 uA at ss_cold, 121 uA at ff_hot), midway between no load and 100 uA.
+* MPB2 adds current until the flag is set, so that Cc is charged within 1 us of ENI at ss_cold; it
+* is fed from VDD through its own switch, because its release moved vdd_bias and the reference.
+* Both sources are switched at their gates: switched at the source, the release pulled pbias
+* down by 12 mV and ctl by 41 mV.
 XMPR preset preset_gate vdd_bias VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMRG1 preset_gate hold pbias VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRG2 preset_gate holdb pbias VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
