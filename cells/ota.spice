@@ -36,7 +36,7 @@ XMN2 nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * With the reference off, start is pulled up by MSP (0.3 uA at tt, 20 um long)
 * and MSU pulls current from pbias into nbias. Once running, MSN sinks
 * one reference unit and holds start near VSS, so MSU is off.
-XMSU pbias start nbias VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSU pbias start nbias VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * MSP: one 20 um device, not a stack of two: the stack's middle node floated, and the channel charge
 * that it gave up at the enable edge pumped it to -2.5 V, 3.7 V across an lv device
 XMSP start enb VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
