@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/enkshapedpump.toml
 export TMPDIR := /tmp
 
-.PHONY: all build test pytest signoff pending en-glitch crossings clean
+.PHONY: all build test pytest signoff pending load-step crossings clean
 
 all: build
 	signoff sim $(CONFIG) regulation --corner tt
@@ -27,14 +27,14 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Recorded run: EN-low pulses of 50 ns and 200 ns during regulation
-en-glitch: build
-	signoff sim $(CONFIG) en_glitch --corner tt
+# Recorded run: the load stepped 0 to 100 uA and back with 10 ns edges, at tt and ss_cold
+load-step: build
+	signoff sim $(CONFIG) load_step --corner tt,ss_cold --out build/signoff/load_step
 
 # Recorded run, outside CI: each block's shortest testbench at the crossings of the specification's
 # ranges that the locked corners leave out (doc/crossings.rst)
 CROSSING_CORNERS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-CROSSING_BENCHES := divider_dc ota_block ota_start powerdown wakeup
+CROSSING_BENCHES := divider_dc ota_block ota_start shaper_wake powerdown wakeup
 crossings: build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status

@@ -44,27 +44,27 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - Free-running flops in power-down drew 1.7 uA, and 36 flops at 40 MHz drew 40 uA.
      - Every flop behind a clock gate on the enable, only the period counter at 40 MHz.
      - ``powerdown`` (its post simulates the synthesised shaper on the kit's transistors with CLK
-       running, in a deck of its own); ``regulation`` prints ``shaper_iop_ua``; row
-       ``powerdown_current``, still pending: at ff_hot the shaper's cells leak 6.8 uA, which needs a
-       switched supply for the shaper.
+       running, behind its switched supply, in a deck of its own); ``regulation`` prints
+       ``shaper_iop_ua``; row ``powerdown_current``.
    * - R5
      - serious
      - A floating CB in power-down is pushed to -1.1 V, and M4 then sees 1.7 V.
      - Power-down is the charge half without M1: M3 holds CB, G1 and G1X are pulled to VSS.
      - ``powerdown`` and ``wakeup`` print the lowest CB and the highest voltage across any lv
        device (every lv instance from the expanded netlist): rows ``powerdown_cb``,
-       ``powerdown_lv``, ``wakeup_cb``, ``wakeup_lv``. CB holds; both lv rows are still pending
-       (a stack node in the gate driver and the precharge PMOS, see the failure notes).
+       ``powerdown_lv``, ``wakeup_cb``, ``wakeup_lv``. CB holds; the lv rows are still pending
+       (see F5).
    * - R6
      - serious
      - VG and Cc parked at VDD need 10 us to unwind at wake-up.
-     - VG and the Cc node are held at a replica preset until RUN; VREFS starts at VFB.
+     - The control node and Cc are held at a replica preset until RUN; VREFS starts at VFB.
      - row ``wakeup``.
    * - R7
      - serious
      - The pass device's gm changes 8 to 21 times with load, which squeezes the zero.
      - 5 uA bleeder, zero below the lowest crossover.
-     - ``loop`` at 0 and 100 uA: row ``phase_margin``. The load-step run is still to come.
+     - ``loop`` at 0 and 100 uA: row ``phase_margin``; ``make load-step`` at tt and ss_cold,
+       recorded in the README.
    * - R8
      - serious
      - CPU time of the corner and mismatch runs exceeds the CI aim.
@@ -91,12 +91,14 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - minor
      - A 50 ns EN-low pulse reaches the analog side but may be missed by the shaper.
      - A 100 ns EN filter with a Schmitt trigger, shared by both sides.
-     - ``make en-glitch`` (50 ns and 200 ns pulses), results recorded in the README.
+     - ``wakeup`` gives a 50 ns EN-low pulse and then a 200 ns power-down once VOUT has
+       settled: rows ``en_glitch_low``, ``en_glitch_high`` and ``short_powerdown``.
    * - R13
      - minor
      - VDRV swings at each transfer start and kicks VG through MPP's gate-drain capacitance.
-     - 2 pF on VDRV, 0.45 pF from VG to VDD; M4 now turns on after M2.
-     - ``regulation`` prints ``vg_kick_mv``: row ``vg_kick``, still pending at ff_hot.
+     - 40 pF on VDRV, so the pass device conducts through the whole period, 0.38 pF from VG to
+       VDD, VG a diode-connected node; M4 turns on after M2.
+     - ``regulation`` prints ``vg_kick_mv``: row ``vg_kick`` at every corner.
    * - R14
      - minor
      - The wake-up budget was added up wrongly.
@@ -106,8 +108,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - serious
      - EN rising before CLK, or VDD ramping with EN high while POR holds the shaper: the loop winds
        up and VOUT heads for 2 VDD.
-     - The shaper's new output RUN rises 32 pump periods after its reset is released. Until then
-       the OTA holds its presets, VREFS follows VFB, VOUT is clamped near VDD and the gate driver
+     - RUN rises once the shaper's run (8 pump periods after its reset release) and the OTA's
+       bias-good flag are both high. Until then
+       the OTA holds its presets, VREFS follows VFB, a lost VOUT is precharged to VDD and the gate driver
        runs only the charge half. In a slow VDD ramp the pump started before VDD could carry the
        load, lost VOUT, and could not restart (G1 is stacked on VOUT); the start-up block now
        resets the shaper whenever VOUT falls about an hv threshold below VDD, which restarts the
