@@ -1,4 +1,4 @@
-accuracy: mean output voltage over one level hold from 6 us after wake-up, one mismatch sample a run
+accuracy: mean output voltage over one level hold from 5 us after EN, one mismatch sample a run
 .include cells/enkshapedpump.spice
 .include benches/tb_parts.spice
 .param iload=100u
@@ -23,9 +23,10 @@ Xload vout 0 tb_load iref={iload}
 
 .control
 * Steps of at most 200 ps: longer ones across a switching chain stopped the run (design failure "Timestep too small in long runs").
-* The window, one level hold of 2 us, opens 6 us after EN, once wake-up and its tail are over.
-tran 2n 8.1u 0 200p
-meas tran vout_mean_v avg v(vout) from=6.1u to=8.1u
+* The window, one level hold of 2 us, opens 5 us after EN, two loop time constants after the
+* slowest wake-up (ss_cold), when the tail is a few mV.
+tran 2n 7.1u 0 200p
+meas tran vout_mean_v avg v(vout) from=5.1u to=7.1u
 rusage time
 .endc
 .end

@@ -5,37 +5,37 @@ delivers 1.80 V at 0 to 100 uA from -40 to 125 C, for analog switches and a sens
 pump clock is spread by a first-order digital delta-sigma frequency shaper, so that the output's
 largest tone stands lower than that of the same pump on a fixed 16 MHz clock.
 
-The design is first-cut transistors: every analog block is a hand-written SPICE subcircuit on the
-kit's devices, the shaper is synthesisable SystemVerilog that runs inside ngspice through d_cosim,
-and nothing is drawn yet.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the shaper is
+synthesisable SystemVerilog that runs inside ngspice through d_cosim. Nothing is drawn yet.
 
 ## Block diagram
 
 ```
-CLK, SPREAD, EN ─► shaper (RTL, d_cosim) ─PCLK, RUN─► kit buffers ─► gate_driver ─► P1, P2B, G1, G2
-                                                                                      │
-VDD ─► pump_switches (M1, M2, M3, M4, MPP, 100 pF Cfly) ◄─────────────────────────────┘
-             │ VG ▲                                   │
-             │    └── ota ◄── VREFS ── startup ◄── VREF, EN
-             ▼                ▲ VFB
-           VOUT (300 pF) ─► VSENSE ─► divider
+CLK, SPREAD ─► shaper (RTL, d_cosim, on VDDS) ─PCLKS, RUNS─► shaper_supply ─PCLK─► gate_driver ─► P1, P2B, G1, G2
+                        ▲ SHEN, POR                 │ SRUN                                             │
+EN ─► startup ─ENI─► shaper_supply (VDDS)           ▼                                                  ▼
+        │   ◄── BIASOK, SRUN ─► RUN ─► ota, gate_driver        VDD ─► pump_switches (M1-M4, MPP, 100 pF Cfly)
+        └─ VREFS ─► ota ─VG (diode, 1 : 40 mirror)─► MPP                  │
+                     ▲ VFB                                               ▼
+                  divider ◄─ VSENSE ◄─────────────────────────── VOUT (300 pF)
 ```
 
 | Block | File | What it does |
 |---|---|---|
-| shaper | `rtl/shaper.sv` | PRBS-15 levels, each of 16 visited once a round in a scrambled order; a 10-bit accumulator picks 2 or 3 CLK cycles per pump half; every flop behind a clock gate on the enable; RUN rises 32 pump periods after reset |
-| gate_driver | `cells/gate_driver.spice` | break-before-make phases from sensed gates; G1 on a boot capacitor stacked on VOUT; level shifters to VOUT |
-| pump_switches | `cells/pump_switches.spice` | M1 to M4, the pass device MPP that sets the transfer current, Cfly 100 pF |
-| ota | `cells/ota.spice` | current-mirror OTA with cascoded NMOS mirrors, Rz and Cc on VG, constant-gm reference with start-up, wake-up preset |
+| shaper | `rtl/shaper.sv` | PRBS-15 levels, each of 16 visited once a round in a scrambled order; a 10-bit accumulator picks 2 or 3 CLK cycles per pump half; every flop behind a clock gate on the enable; its run output rises 8 pump periods after the reset release |
+| shaper_supply | `cells/shaper_supply.spice` | the shaper's switched rail VDDS (header from VDD, pull-down to VSS in power-down, 10 pF), SHEN (the shaper's enable, once VDDS is back), clamps on the shaper's outputs, kit buffers for PCLK and SRUN |
+| gate_driver | `cells/gate_driver.spice` | break-before-make phases from sensed gates; G1 on a boot capacitor stacked on VOUT; level shifters to VOUT; keepers on every stack node |
+| pump_switches | `cells/pump_switches.spice` | M1 to M4, Cfly 100 pF, the pass device MPP (40 fingers) that mirrors the OTA's diode at 1 : 40, 40 pF on VDRV |
+| ota | `cells/ota.spice` | PMOS-input current-mirror OTA with Rz and Cc on its control node, a degenerated transconductor into the diode-connected PMOS on VG, constant-gm reference with start-up, wake-up preset, bias-good flag BIASOK |
 | divider | `cells/divider.spice` | six rppd units, VFB = VSENSE / 6 |
-| startup | `cells/startup.spice` | EN filter, power-on reset (also while VOUT is lost, which restarts the wake-up), VOUT precharge and discharge, soft start of VREFS, bleeder |
-| top | `cells/enkshapedpump.spice` | wires the blocks, 300 pF output capacitor, d_cosim shaper and its buffers, estimated wire loads |
+| startup | `cells/startup.spice` | EN filter that feeds every block and the power-on reset, power-on reset (also while VOUT is lost, which restarts the wake-up), RUN = SRUN and BIASOK, VOUT precharge only once VOUT is found below VDD, VOUT discharge, soft start of VREFS, bleeder |
+| top | `cells/enkshapedpump.spice` | wires the blocks, 300 pF output capacitor, the d_cosim shaper, estimated wire loads |
 
 Ports: VDD, VSS, VOUT, VSENSE, VREF (0.30 V), CLK (40 MHz), EN, SPREAD. Beyond the architecture's
 plan the top has a VSENSE pin (the divider's top, tied to VOUT in use, split in the loop bench for
-the injection), the shaper has an output RUN (held low for 32 pump periods after its reset is
-released, so that the loop cannot wind up before the pump is clocked), and `pump_switches` takes
-ENB.
+the injection), the shaper has an output run (8 pump periods after its reset release, so that the
+loop cannot wind up before the pump is clocked), the shaper's power switch sits in a block of its
+own, `shaper_supply`, rather than in `startup`, and `pump_switches` takes ENB.
 
 ## Results
 
@@ -97,7 +97,8 @@ loop runs take most of it.
 
     make          # builds the shaper, runs the regulation testbench at tt and prints its figures
     make test     # what CI runs: build, shaper self-check, pytest, signoff run on each configuration, pending list
-    make en-glitch  # recorded run: EN pulsed low for 50 ns and 200 ns during regulation
+    make load-step  # recorded run: the load stepped 0 to 100 uA and back at tt and ss_cold
+    make crossings  # recorded run: block testbenches at the crossings of the ranges (doc/crossings.rst)
 
 The project needs the `signoff` command on PATH (and ngspice, Verilator, Icarus, Yosys, OpenSTA and
 the IHP SG13G2 kit under `$PDK_ROOT`). `signoff run signoff/enkshapedpump.toml` judges every row of
@@ -112,5 +113,7 @@ prints.
 - `benches/`: ngspice testbenches, with Python post scripts where a figure needs them.
 - `measure/`: the Python measurements, tested by `tests/`.
 - `signoff/`: the configuration, the copy of the locked limits, the pending list.
+- `benches/crossings.toml`: the crossing corners for `make crossings`, outside CI.
+- `doc/crossings.rst`: the results of `make crossings`.
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
