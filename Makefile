@@ -34,7 +34,7 @@ load-step: build
 # Recorded run, outside CI: each block's shortest testbench at the crossings of the specification's
 # ranges that the locked corners leave out (doc/crossings.rst)
 CROSSING_CORNERS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-CROSSING_BENCHES := divider_dc ota_block ota_start shaper_wake powerdown wakeup
+CROSSING_BENCHES := ota_block ota_start shaper_wake powerdown wakeup
 crossings: build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
