@@ -160,7 +160,8 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - The precharge PMOS's gate and well follow the higher of VDD and VOUT; keepers hold the
        gate driver's stack nodes; no long device switches in a delay stage.
      - ``powerdown`` and ``wakeup`` print the highest voltage across any lv device: rows
-       ``powerdown_lv``, ``wakeup_lv``, ``wakeup_lv_noload``.
+       ``powerdown_lv``, ``wakeup_lv``, ``wakeup_lv_noload``, all three still on the pending list
+       (1.45 V and 1.60 V at ff_hot, where lv gates overshoot a 1.32 V rail at their own edges).
    * - F6
      - minor
      - VG's kick was 14.6 mV at ff_hot.
@@ -171,7 +172,8 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - CI took 49 minutes on 8 cores before any extraction.
      - Shorter settling (F4), shorter accuracy, regulation and loop windows. No cheaper cure for
        the 200 ps step limit was found (design failure "Cost of the 200 ps step limit").
-     - CI wall time in the README; every testbench prints ``cpu_s``.
+     - CI wall time in the README; every testbench prints ``cpu_s``. Still above 30 minutes, so
+       ``ci_time`` stays on the pending list.
    * - F8
      - minor
      - Efficiency was 47.3 % at tt before any layout parasitic, and the shaper drew 27.1 uA
@@ -211,7 +213,7 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - The planned runs added up to about 35 minutes on 8 cores before the extracted core.
      - Loop record of 14 us once the crossover is above 300 kHz; accuracy and regulation
        windows moved up once the loop settles.
-     - CI wall time in the README (with F7).
+     - CI wall time in the README (with F7); ``ci_time`` on the pending list.
    * - F14
      - minor
      - The shaper's reset is released asynchronously to the running clock.

@@ -39,25 +39,26 @@ own, `shaper_supply`, rather than in `startup`, and `pump_switches` takes ENB.
 
 ## Results
 
-Every figure below comes from the transistor schematic (nothing is drawn or extracted yet) in the
-`signoff run signoff/enkshapedpump.toml` that CI made on 2026-12-23 for commit 56d9c0b, except the
-EN-glitch line (a recorded `make en-glitch` run, tt). Worst of the corners tt (1.2 V, 25 C),
-ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C) unless a corner is named. The shaper runs as
-RTL in d_cosim; its supply current is added from OpenSTA (operation) and from its synthesised
-netlist on the kit's standard-cell transistors (power-down).
+Every figure below comes from the transistor schematic (nothing is drawn or extracted yet), from the
+runs `signoff sim signoff/enkshapedpump.toml BENCH --corner tt,ss_cold,ff_hot` of each testbench on
+2026-12-24 (the mismatch row from `accuracy` with two samples at each corner), the same circuit that
+CI signs off. Worst of the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
+125 C) unless a corner is named. The shaper runs as RTL in d_cosim; its supply current is added
+from OpenSTA (operation) and from its synthesised netlist on the kit's standard-cell transistors
+behind its power switch (power-down).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| function_tt: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7985 V | tt | met |
-| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7968 to 1.7985 V | all corners | met |
-| vout_mean: 3 sigma of 8 mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.767 to 1.834 V | tt no load is the highest | met |
-| ripple at 100 uA, spread clock | at most 40 mV (extracted core) | 39.7 mV | ss_cold | met on the schematic; the drawn core is still to come |
-| efficiency at 100 uA | at least 45 % | 47.3 % | tt | met |
-| no-load supply current | at most 160 uA | 117.5 uA (shaper 27.1 uA of it) | tt | met |
-| wake-up to within 2 % | at most 8 us | 7.41 us | ss_cold | met |
-| power-down current | at most 2 uA | 166.5 uA (ss_cold), 7.77 uA (ff_hot), 0.47 uA (tt) | | pending |
-| phase margin, 0 and 100 uA | at least 45 deg | 57.4 deg | ff_hot, 100 uA | met |
-| reference start-up | at most 2 us | 0.44 us | ss_cold | met |
+| function_tt: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.8020 V | tt | met |
+| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.8003 to 1.8029 V | all corners | met |
+| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.779 to 1.831 V | ss_cold, 2 samples | met |
+| ripple at 100 uA, spread clock | at most 40 mV (extracted core) | 26.1 mV | ss_cold | met on the schematic; the drawn core is still to come |
+| efficiency at 100 uA | at least 45 % | 46.6 % | tt | met |
+| no-load supply current | at most 160 uA | 120.7 uA | tt | met |
+| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 2.83 us | ss_cold | met |
+| power-down current | at most 2 uA | 1.51 uA | ff_hot | met |
+| phase margin, 0 and 100 uA | at least 45 deg | 50.3 deg | ff_hot, no load | met |
+| reference start-up | at most 2 us | 1.10 us | ss_cold | met |
 | tone reduction, model ripple | | not built yet | | pending |
 | shaper bench, reset test, flow slack and routing | | not built yet | | pending |
 
@@ -65,33 +66,33 @@ The project's own rows (design review findings):
 
 | Row | Limit | Figure | State |
 |---|---|---|---|
-| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.7954 V | met |
-| ct_shortfall, ct_shortfall_hot | at most 40 mV | 0.76 mV (-40 C), 6.67 mV (125 C) | met |
-| break_before_make: smallest of the four gaps | at least 1 ns | 2.12 ns (ff_hot) | met |
-| vg_kick | at most 10 mV | 14.6 mV (ff_hot) | pending |
-| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.004 V, -0.113 V | met |
-| powerdown_lv, wakeup_lv: most across an lv device | at most 1.32 V | 1.77 V, 1.65 V | pending |
-| sequence_*: EN 2.8 us before CLK | VOUT at most 1.98 V, G1 at most 3.2 V, then in range | 1.810 V, 2.962 V, 1.778 V | met |
-| ramp_*: VDD ramped in 20 us with EN high | as above | 1.850 V, 2.997 V, 1.784 V | met |
+| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8008 V | met |
+| ct_shortfall, ct_shortfall_hot | at most 40 mV | 1.82 mV (ff_hot), 6.15 mV (ss, 125 C) | met |
+| break_before_make: smallest of the four gaps | at least 1 ns | 1.65 ns (ff_hot) | met |
+| vg_kick | at most 10 mV | 4.93 mV (ss_cold) | met |
+| vout_drift: first to last level hold of the ripple window | at most 2 mV | 0.87 mV (ss_cold) | met |
+| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.111 V, -0.169 V | met |
+| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.784 V, 1.811 V | met |
+| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.15 % | met |
+| shaper_wake_rail: VDDS short of VDD at reset release | at most 5 % | 0.25 % (ff_hot) | met |
+| shaper_wake_edges: first PCLK edges against the RTL | at most 1 ns | 0.81 ns (ss_cold) | met |
+| sequence_*: EN 2.8 us before CLK | VOUT at most 1.98 V, G1 at most 3.2 V, then in range | 1.829 V, 2.981 V, 1.804 V | met |
+| ramp_*: VDD ramped in 20 us with EN high | as above | 1.970 V, 2.980 V, 1.801 to 1.803 V | met |
+| powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
 
-EN-glitch run (design review R12, `make en-glitch` on 2026-12-23, tt, schematic, made before the
-start-up block got the pull-up that holds its VOUT-lost node in power-down): after a 50 ns EN-low
-pulse ENI stays at 1.198 V or more, but VOUT falls to 1.167 V (the run does not time its recovery), since the
-power-on reset takes the unfiltered EN and restarts the shaper; after a 200 ns pulse the macro
-powers down and wakes again (VOUT at least 1.157 V, back above 1.764 V, 2 % low, 6.3 us after
-the pulse). The first is an open item.
+The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads, inside the
+architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
+94.0 mV and 2.64 us (up) and 84.5 mV and 2.54 us (down) at tt, and 114.0 mV and 3.11 us, 109.2 mV
+and 2.98 us at ss_cold, against a budget of 100 mV and 3 us, which stays on the pending list. The
+crossings of the ranges that the locked corners leave out are in `doc/crossings.rst`.
 
 `signoff/pending` lists every row not met, with its figure and reason, and every part not built
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-Against the architecture's budgets: the shaper draws 27.1 uA in operation by OpenSTA (budget
-15 uA), and the supply and efficiency rows are met with it included.
-
-CI wall time: 2926 s (about 49 minutes) for `bash .ci/run` on a clean clone with an empty HOME, on
-8 cores, 2026-12-23; its verdict was SIGNOFF OPEN, with every failed item on the pending list. The
-specification aims CI at 30 minutes; the 48 mismatch runs of the accuracy row and the six 50 us
-loop runs take most of it.
+CI wall time: not yet measured for this circuit. The last CI run on record, on an earlier commit of
+2026-12-23, took 2896 s on 8 cores and ended SIGNOFF FAIL, because three rows that its timing
+changes moved were not yet on the pending list.
 
 ## Commands
 
