@@ -26,20 +26,34 @@ XMPP VDRV VG VDD VDD sg13_lv_pmos w=40u l=0.2u ng=40 as=7.9p ad=7.6p ps=57.8u pd
 * transfer start, so MPP conducts all period and VDRV stays below VDD (0.91 V at most at tt, 1.00 V
 * at ss_cold). With 2 pF, VDRV reached VDD each period, MPP dropped out of saturation and its gate
 * charge kicked VG by 48 mV; with 30 pF, VDRV reached 1.04 V at ss_cold and the loop gain fell.
-XCD VDRV VSS cap_cmim w=163u l=163u
+* Five units of 32.6 x 163 um, each under the kit's largest MIM, 163 x 163 um in all
+XCD1 VDRV VSS cap_cmim w=32.6u l=163u
+XCD2 VDRV VSS cap_cmim w=32.6u l=163u
+XCD3 VDRV VSS cap_cmim w=32.6u l=163u
+XCD4 VDRV VSS cap_cmim w=32.6u l=163u
+XCD5 VDRV VSS cap_cmim w=32.6u l=163u
 
 * FLYING CAPACITOR
-* 100 pF; bottom plate (Metal5) on CB, the node driven by M3 and M4
-XCF CT CB cap_cmim w=258.2u l=258.2u
+* 100 pF; bottom plate (Metal5) on CB, the node driven by M3 and M4. Sixteen units of 64.55 um
+* square, 258.2 x 258.2 um in all
+XCF1 CT CB cap_cmim w=64.55u l=64.55u
+XCF2 CT CB cap_cmim w=64.55u l=64.55u
+XCF3 CT CB cap_cmim w=64.55u l=64.55u
+XCF4 CT CB cap_cmim w=64.55u l=64.55u
+XCF5 CT CB cap_cmim w=64.55u l=64.55u
+XCF6 CT CB cap_cmim w=64.55u l=64.55u
+XCF7 CT CB cap_cmim w=64.55u l=64.55u
+XCF8 CT CB cap_cmim w=64.55u l=64.55u
+XCF9 CT CB cap_cmim w=64.55u l=64.55u
+XCF10 CT CB cap_cmim w=64.55u l=64.55u
+XCF11 CT CB cap_cmim w=64.55u l=64.55u
+XCF12 CT CB cap_cmim w=64.55u l=64.55u
+XCF13 CT CB cap_cmim w=64.55u l=64.55u
+XCF14 CT CB cap_cmim w=64.55u l=64.55u
+XCF15 CT CB cap_cmim w=64.55u l=64.55u
+XCF16 CT CB cap_cmim w=64.55u l=64.55u
 
 * CT discharge in power-down
 XMD CT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE LOADS
-* Metal5 plate of the flying capacitor to substrate
-XPB CB VSS cparasitic c=500f
-* CT: top plate feed, M1 and M2 drains
-XPT CT VSS cparasitic c=60f
-XPD VDRV VSS cparasitic c=30f
-XPW NW VSS cparasitic c=20f
 .ends pump_switches
