@@ -146,13 +146,4 @@ XMB VDD G1 G1X VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMG1 G1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMG2 G1X ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE LOADS
-* gate lines to pump_switches, about 60 um each
-XWG1 G1 VSS cparasitic c=15f
-XWG2 G2 VSS cparasitic c=15f
-XWP1 P1 VSS cparasitic c=15f
-XWP2 P2B VSS cparasitic c=15f
-* Metal5 plates of the boot capacitors
-XWB1 GB VSS cparasitic c=12f
-XWB2 GBX VSS cparasitic c=3f
 .ends gate_driver
