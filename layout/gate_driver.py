@@ -34,7 +34,7 @@ ROWS = [
                      "XTKA", "XTKB", "XC1N", "XC2N", "XC3N", "XCKA", "XCKB"]),
 ]
 # Boot capacitors right of the rows, bottom up; each plate is fed by a Metal5 strap from its net's column
-CAPS = ["XCB1", "XCB2", "XT6C", "XC8C"]
+CAPS = ["XCB1", "XT6C", "XC8C", "XCB2"]
 
 GAP = 0.6           # Activ to Activ in a row
 TAP_GAP = 1.5       # tap to the row's end device
@@ -128,51 +128,12 @@ def mos_cell(drawing, device):
     return drawing.pcell(kind[device["model"]], w=device["w"], l=device["l"], ng=device["ng"])
 
 
-def build(path):
-    load_kit()
-    devices = read_schematic()
-    drawing = Drawing()
-
-    # DEVICES IN ROWS
-    # terminals[(band, net)] holds the x of every pin that lands on that band's tracks: band 2k is the
-    # gate band under row k, band 2k+1 the source and drain band over it
-    rows, terminals = [], {}
-    for number, (kind, well, names) in enumerate(ROWS):
-        x, placed, pins = TAP_GAP + 1.0, [], []
-        height, previous = 0.0, None
-        for name in names:
-            device = devices[name]
-            hv = device["model"].startswith("sg13_hv")
-            if previous is not None and hv != previous:
-                x += 2.0
-            previous = hv
-            cell = mos_cell(drawing, device)
-            strips = [b for b in drawing.shapes_of(cell, "Metal1") if b.bottom == 0]
-            gates = drawing.shapes_of(cell, "GatPoly")
-            activ = cell.bbox_per_layer(drawing.index["Activ"])
-            drain, gate, source = device["nets"][:3]
-            placed.append((name, cell, x, strips, gates, activ))
-            for k, strip in enumerate(strips):
-                pins.append((2 * number + 1, source if k % 2 == 0 else drain, x + strip.center().x / 1000, activ.top / 1000))
-            for poly in gates:
-                pins.append((2 * number, gate, x + poly.center().x / 1000, None))
-            height = max(height, activ.top / 1000)
-            x += activ.width() / 1000 + GAP
-        right = x - GAP + TAP_GAP
-        taps = [0.0, right]
-        for tap in taps:
-            pins.append((2 * number + 1, well, tap + 0.5, 1.0))
-        rows.append({"kind": kind, "well": well, "placed": placed, "taps": taps, "height": max(height, 1.0),
-                     "right": right + 1.0, "hv": any(devices[n]["model"].startswith("sg13_hv") for n in names)})
-        for band, net, px, _ in pins:
-            terminals.setdefault((band, net), []).append(px)
-    bands = 2 * len(ROWS)
-    array_right = max(row["right"] for row in rows)
-
+def route(rows, terminals, cap_nets, reach):
     # COLUMNS
-    # One Metal4 column per net that spans bands; ports run to the bottom edge (band -1), and the
-    # nets of the capacitors run the full height to meet their Metal5 straps.
-    cap_nets = {net for name in CAPS for net in devices[name]["nets"]}
+    # One Metal4 column per net that spans bands. Ports run to the bottom edge (band -1); a
+    # capacitor's net reaches the band beside its strap.
+    bands = 2 * len(rows)
+    array_right = max(row["right"] for row in rows)
     spans = {}
     for band, net in terminals:
         low, high = spans.get(net, (band, band))
@@ -181,8 +142,8 @@ def build(path):
         low, high = spans[net]
         if net in PORTS:
             low = -1
-        if net in cap_nets:
-            low, high = min(low, 0), bands - 1
+        for band in reach.get(net, []):
+            low, high = min(low, band), max(high, band)
         spans[net] = (low, high)
     columns = {}
     for net in sorted(spans, key=lambda n: -(spans[n][1] - spans[n][0])):
@@ -242,6 +203,70 @@ def build(path):
         if number + 1 < len(rows) and rows[number + 1]["kind"] != row["kind"]:
             y += 1.0
     array_top = y + 1.0
+    return columns, tracks, band_y, row_y, array_top
+
+
+def cap_places(devices, bottom):
+    """Each capacitor's corner and the heights of its bottom and top plate straps, stacked from the bottom row."""
+    places, y = [], bottom
+    for name in CAPS:
+        side = float(devices[name]["w"].rstrip("u"))
+        middle = y + side / 2
+        places.append((name, y, middle - min(2.0, side / 2), middle))
+        y += side + 1.2 + 3.0
+    return places
+
+
+def build(path):
+    load_kit()
+    devices = read_schematic()
+    drawing = Drawing()
+
+    # DEVICES IN ROWS
+    # terminals[(band, net)] holds the x of every pin that lands on that band's tracks: band 2k is the
+    # gate band under row k, band 2k+1 the source and drain band over it
+    rows, terminals = [], {}
+    for number, (kind, well, names) in enumerate(ROWS):
+        x, placed, pins = TAP_GAP + 1.0, [], []
+        height, previous = 0.0, None
+        for name in names:
+            device = devices[name]
+            hv = device["model"].startswith("sg13_hv")
+            if previous is not None and hv != previous:
+                x += 2.0
+            previous = hv
+            cell = mos_cell(drawing, device)
+            strips = [b for b in drawing.shapes_of(cell, "Metal1") if b.bottom == 0]
+            gates = drawing.shapes_of(cell, "GatPoly")
+            activ = cell.bbox_per_layer(drawing.index["Activ"])
+            drain, gate, source = device["nets"][:3]
+            placed.append((name, cell, x, strips, gates, activ))
+            for k, strip in enumerate(strips):
+                pins.append((2 * number + 1, source if k % 2 == 0 else drain, x + strip.center().x / 1000, activ.top / 1000))
+            for poly in gates:
+                pins.append((2 * number, gate, x + poly.center().x / 1000, None))
+            height = max(height, activ.top / 1000)
+            x += activ.width() / 1000 + GAP
+        right = x - GAP + TAP_GAP
+        taps = [0.0, right]
+        for tap in taps:
+            pins.append((2 * number + 1, well, tap + 0.5, 1.0))
+        rows.append({"kind": kind, "well": well, "placed": placed, "taps": taps, "height": max(height, 1.0),
+                     "right": right + 1.0, "hv": any(devices[n]["model"].startswith("sg13_hv") for n in names)})
+        for band, net, px, _ in pins:
+            terminals.setdefault((band, net), []).append(px)
+
+    # Two passes: the first finds the heights, and so the bands beside each capacitor's straps
+    cap_nets = {net for name in CAPS for net in devices[name]["nets"]}
+    reach = {}
+    for attempt in range(2):
+        columns, tracks, band_y, row_y, array_top = route(rows, terminals, cap_nets, reach)
+        reach = {}
+        for name, cap_y, strap_bottom, strap_top in cap_places(devices, row_y[0]):
+            for net, strap in zip(devices[name]["nets"], (strap_top, strap_bottom)):
+                band = min(range(len(band_y)), key=lambda b: abs(band_y[b] - strap))
+                reach.setdefault(net, []).append(band)
+    array_right = max(row["right"] for row in rows)
 
     def track_y(band, net):
         return band_y[band] + tracks[(band, net)][0] * TRACK
@@ -323,22 +348,18 @@ def build(path):
 
     # CAPACITORS
     cap_x = array_right + 4.0
-    cap_y = row_y[0]
-    for name in CAPS:
+    for name, cap_y, strap_bottom, strap_top in cap_places(devices, row_y[0]):
         device = devices[name]
         top_net, bottom_net = device["nets"]
-        side = float(device["w"].rstrip("u"))
-        cell = drawing.pcell("cmim", w=device["w"], l=device["l"])
-        drawing.place(cell, cap_x, cap_y)
-        middle = cap_y + side / 2
-        strap_bottom = middle - min(2.0, side / 2)
-        strap_top = middle
+        drawing.place(drawing.pcell("cmim", w=device["w"], l=device["l"]), cap_x, cap_y)
+
         # bottom plate: the strap runs into the Metal5 margin
         cx = columns[bottom_net][0]
         drawing.via45(cx, strap_bottom)
         drawing.box("Metal5", cx - 0.145, strap_bottom - 0.2, cap_x, strap_bottom + 0.2)
         column_extent[bottom_net][1] = min(column_extent[bottom_net][1], strap_bottom - 0.145)
         column_extent[bottom_net][2] = max(column_extent[bottom_net][2], strap_bottom + 0.145)
+
         # top plate: strap to a TopVia1 landing left of the plate, TopMetal1 into the capacitor
         cx = columns[top_net][0]
         land = cap_x - 0.6 - 0.6 - 0.31
@@ -349,7 +370,6 @@ def build(path):
         drawing.box("TopMetal1", land - 0.82, strap_top - 0.82, cap_x + 1.6, strap_top + 0.82)
         column_extent[top_net][1] = min(column_extent[top_net][1], strap_top - 0.145)
         column_extent[top_net][2] = max(column_extent[top_net][2], strap_top + 0.145)
-        cap_y += side + 1.2 + 3.0
 
     for net, (cx, bottom, top) in column_extent.items():
         drawing.box("Metal4", cx - WIDE / 2, bottom, cx + WIDE / 2, top)
@@ -359,8 +379,7 @@ def build(path):
         cx, bottom, top = column_extent[net]
         drawing.label("Metal4", cx, bottom + 0.3, net)
 
-    print(f"gate_driver: {array_right:.1f} x {array_top:.1f} um rows, capacitors to {cap_x + 37.7:.1f} um, "
-          f"{len(tracks)} track pieces, {len(columns)} columns")
+    print(f"gate_driver: rows {array_right:.1f} x {array_top:.1f} um, {len(tracks)} track pieces, {len(columns)} columns")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(path))
 
