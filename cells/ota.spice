@@ -179,10 +179,4 @@ XMCD ctl enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 * header leak about 60 nA more at ff_hot (0.32 uA for the OTA in ota_block).
 XMBP vdd_bias ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSEP sense_top ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* WIRE LOADS
-XCW1 VG VSS cparasitic c=10f
-XCW2 zero VSS cparasitic c=20f
-XCW3 VFB VSS cparasitic c=5f
-XCW4 ctl VSS cparasitic c=10f
 .ends ota
