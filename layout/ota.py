@@ -58,7 +58,7 @@ CAP_TABS = [  # device, plate, x in the gap, tab height within the capacitor
 GATE_ROOM = 0.6   # left of a MOS active: the gate contact
 GAP = 0.5         # between items, at least the salicide block's 0.42 um
 WELL_GAP = 4.2    # items in n-wells of two nets: 1.8 um between the wells
-PITCH = 0.44      # tracks and spines
+PITCH = 0.5       # tracks and spines
 WIRE = 0.21       # M1 risers
 
 
@@ -235,7 +235,6 @@ for row in rows:
 # Cc on the left and Cs on the right over the rows, Cvg above Cs; each plate is
 # tied through a stack to the nearest track of its net.
 
-width = max(row["right"] for row in rows)
 caps = {}
 x_cc = 0.0
 for name, x, y0 in [("XCC", x_cc, 0.0), ("XCS", None, 0.0), ("XCVG", None, None)]:
@@ -281,37 +280,45 @@ for name, plate, offset, share in CAP_TABS:
     via_stack_m5_to_m3(x, y_tab)
     track = row["tracks"][net]
     box("m3", x - 0.1, y_tab, x + 0.1, track)
+    drops.append((x, min(y_tab, track) - 0.3, max(y_tab, track) + 0.3))
     square("via2", x, track, 0.095)
     square("m3", x, track, 0.145)
     reach(row, net, x)
 
 # SPINES
-# Nets on more than one row, and the ports, rise on Metal3 spines right of the rows.
+# A net on more than one row rises on a Metal3 spine near the middle of its terminals; a port
+# gets at least a stub for its label. Spines that share a height keep one pitch apart.
 
 rows_of = {}
 for index, row in enumerate(rows):
     for net in row["tracks"]:
         rows_of.setdefault(net, []).append(index)
-spined = PORTS + sorted(net for net in rows_of if len(rows_of[net]) > 1 and net not in PORTS)
-x_spine = width + 1.0
-y_label = -3.0
-for i, net in enumerate(spined):
-    x = x_spine + i * PITCH
+spined = [net for net in rows_of if len(rows_of[net]) > 1 or net in PORTS]
+spines = []
+for net in sorted(spined, key=lambda n: -len(rows_of[n])):
+    xs = sorted(x for index in rows_of[net] for x, _, n in rows[index]["terminals"] if n == net)
     ys = [rows[index]["tracks"][net] for index in rows_of[net]]
+    low, high = min(ys) - 0.145, max(ys) + (1.2 if len(ys) == 1 else 0.145)
+    wanted = xs[len(xs) // 2]
+    for step in range(400):
+        x = wanted + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
+        if all(abs(x - other) >= PITCH or high < bottom or low > ceiling
+               for other, bottom, ceiling in spines + drops):
+            break
+    spines.append((x, low, high))
     for index in rows_of[net]:
-        track = rows[index]["tracks"][net]
-        square("via2", x, track, 0.095)
+        square("via2", x, rows[index]["tracks"][net], 0.095)
         reach(rows[index], net, x)
-    low = y_label if net in PORTS else min(ys) - 0.145
-    box("m3", x - 0.1, low, x + 0.1, max(ys) + 0.145)
+    box("m3", x - 0.1, low, x + 0.1, high)
     if net in PORTS:
-        box("m3_pin", x - 0.1, y_label, x + 0.1, y_label + 1.0)
-        top.shapes(layer["m3_text"]).insert(pya.DText(net, pya.DTrans(x, y_label + 0.5)))
+        box("m3_pin", x - 0.1, high - 1.0, x + 0.1, high)
+        top.shapes(layer["m3_text"]).insert(pya.DText(net, pya.DTrans(x, high - 0.5)))
 
 for row in rows:
     for net, (low, high) in row["spans"].items():
         track = row["tracks"][net]
-        box("m2", low - 0.2, track - 0.1, high + 0.2, track + 0.1)
+        extra = max(0.2, (0.8 - (high - low)) / 2)  # 0.144 um2 at least
+        box("m2", low - extra, track - 0.1, high + extra, track + 0.1)
 
 
 def save_png(gds, png):
