@@ -2,16 +2,35 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/enkshapedpump.toml
 export TMPDIR := /tmp
 
-.PHONY: all build test pytest signoff pending load-step crossings clean
+.PHONY: all build gds pictures test pytest signoff pending load-step crossings clean
 
 all: build
 	signoff sim $(CONFIG) regulation --corner tt
 
-build: shaper
+build: shaper gds
 
 include rtl/shaper.mk
 
 test: build shaper-check pytest signoff pending
+
+# LAYOUT
+# The kit's PCell library writes its code to fixed files under /tmp as it loads, so the scripts run one at a time.
+DRAWN := pump_switches gate_driver ota
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with the klayout module))
+
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py cells/%.spice
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
+build/gds/gate_driver.gds: | build/gds/pump_switches.gds
+build/gds/ota.gds: | build/gds/gate_driver.gds
+
+# The layout pictures in doc/ are written by this target
+pictures: gds
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 pytest:
 	python3 -m pytest -q tests rtl/tests

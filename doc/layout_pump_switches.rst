@@ -4,12 +4,8 @@ pump_switches layout
 .. image:: layout_pump_switches.png
 
 ``layout/pump_switches.py`` places the kit's PCells and draws every wire as a plain box. It writes
-``build/gds/pump_switches.gds`` (top cell ``pump_switches``)::
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/pump_switches.py \
-        build/gds/pump_switches.gds doc/layout_pump_switches.png
-
-The second argument is optional and writes the picture above.
+``build/gds/pump_switches.gds`` (top cell ``pump_switches``) under ``make gds``, and ``make pictures``
+draws the picture above from it with ``layout/png.py``.
 
 Floorplan
 ---------

@@ -321,18 +321,7 @@ for row in rows:
         box("m2", low - extra, track - 0.1, high + extra, track + 0.1)
 
 
-def save_png(gds, png):
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(KIT + "/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 700)
-
-
 if __name__ == "__main__":
     out = sys.argv[1]
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     layout.write(out)
-    if len(sys.argv) > 2:
-        save_png(out, sys.argv[2])

@@ -326,13 +326,3 @@ label(METAL4, "VSS", 4.0, (VSS_RAIL[1] + VSS_RAIL[3]) / 2)
 
 layout.write(sys.argv[1])
 
-
-# PICTURE
-# python layout/pump_switches.py GDS PNG also writes a small picture of the layout.
-if len(sys.argv) > 2:
-    view = pya.LayoutView()
-    view.load_layout(sys.argv[1])
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 900, 600)
