@@ -8,7 +8,7 @@ from benches.figures import print_figure
 
 EN_FALL = 5e-6
 WINDOW = (9e-6, 11e-6)
-LIBERTY = {"tt": "typ_1p20V_25C", "ss_cold": "slow_1p08V_125C", "ff_hot": "fast_1p32V_m40C"}
+LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
 
 SHAPER_DECK = Path("benches/powerdown_shaper.sp")
 SHAPER_NETLIST = Path("build/shaper/shaper_cells.spice")
@@ -56,9 +56,10 @@ print_figure("shaper_pd_ua", shaper_ua)
 print_figure("vout_pd_v", measure.mean(time, waves["v(vout)"], *WINDOW))
 
 # LIBERTY CROSS-CHECK
-# The nearest Liberty corner: the kit has no slow library at -40 C and no fast one at 125 C.
+# The Liberty corner of the same process: the kit has no slow library at -40 C and no fast one at 125 C.
+process = measure.mos_process((run / "run.sp").read_text())
 library = measure.read_liberty(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-                               / f"sg13g2_stdcell_{LIBERTY[os.environ['SIGNOFF_CORNER']]}.lib")
+                               / f"sg13g2_stdcell_{LIBERTY[process]}.lib")
 counts = measure.yosys_cell_counts("build/shaper/shaper_synth.json", "shaper")
 print_figure("shaper_lib_leak_ua", measure.leakage_current(library, counts))
 

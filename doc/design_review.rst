@@ -121,7 +121,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - serious
      - Slow devices at 1.08 V are weakest at 125 C, a crossing that no locked corner reaches.
      - Switches sized for the hot end (M1 61 ohm, M3 23 ohm, M2 122 ohm at ss 125 C).
-     - rows ``function_ss_hot`` and ``ct_shortfall_hot`` (ss_cold corner run at 125 C).
+     - rows ``function_ss_hot`` and ``ct_shortfall_hot`` (ss_cold corner run at 125 C); ``make crossings``
+       runs each block's shortest testbench there and at three more crossings (note "Crossings of
+       the operating ranges").
    * - F1
      - serious
      - The power-on reset took EN through two inverters, not through the EN filter, so a 50 ns

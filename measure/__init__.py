@@ -11,5 +11,5 @@ from .wrdata import read_wrdata
 from .edges import edge_offset, edge_times
 from .gaps import Interval, crossings, gap, on_intervals, values_at_crossings
 from .raw import read_raw
-from .runlog import corner_header, cpu_seconds
+from .runlog import corner_header, cpu_seconds, mos_process
 from .stress import Device, Stress, lv_devices, lv_stress, node_extreme

@@ -55,3 +55,11 @@ def corner_header(deck_text, stop=".include cells.spice"):
     if not any(re.match(r"^\s*\.param\s+vdd\s*=", line, re.IGNORECASE) for line in header):
         raise MeasureError("corner header: no .param vdd")
     return header
+
+
+def mos_process(deck_text):
+    """The lv MOS section that a deck's corner loads (tt, ss, ff, ...)."""
+    found = re.findall(r"^\s*\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+)\s*$", deck_text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"mos process: {len(found)} lv MOS corner lines in the deck, expected one")
+    return found[0].lower()

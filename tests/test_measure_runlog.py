@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import MeasureError, corner_header, cpu_seconds
+from measure import MeasureError, corner_header, cpu_seconds, mos_process
 
 CASES = Path(__file__).parent / "cases" / "measure"
 
@@ -97,3 +97,17 @@ def test_corner_header_refuses_a_deck_without_its_corner(cut, message):
 def test_corner_header_refuses_a_stray_line():
     with pytest.raises(MeasureError, match="unexpected line"):
         corner_header(DECK.replace(".temp -40\n", ".temp -40\nR1 a b 1k\n"))
+
+
+def test_mos_process_reads_the_lv_section():
+    assert mos_process(DECK) == "ss"
+    assert mos_process(DECK.replace("mos_ss", "mos_ff")) == "ff"
+
+
+@pytest.mark.parametrize("change", [
+    lambda deck: deck.replace(".lib /kit/cornerMOSlv.lib mos_ss\n", ""),
+    lambda deck: deck.replace(".lib /kit/cornerCAP.lib", ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerCAP.lib"),
+])
+def test_mos_process_refuses_none_or_two(change):
+    with pytest.raises(MeasureError, match="lv MOS corner lines"):
+        mos_process(change(DECK))

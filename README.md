@@ -84,7 +84,8 @@ The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and 
 architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
 94.0 mV and 2.64 us (up) and 84.5 mV and 2.54 us (down) at tt, and 114.0 mV and 3.11 us, 109.2 mV
 and 2.98 us at ss_cold, against a budget of 100 mV and 3 us, which stays on the pending list. The
-crossings of the ranges that the locked corners leave out are in `doc/crossings.rst`.
+crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
+ranges": every row holds there but the lv device rows, which are open already.
 
 `signoff/pending` lists every row not met, with its figure and reason, and every part not built
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
