@@ -2,12 +2,12 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/enkshapedpump.toml
 export TMPDIR := /tmp
 
-.PHONY: all build gds pictures test pytest signoff pending load-step crossings clean
+.PHONY: all build gds netlists pictures test pytest signoff pending load-step crossings clean
 
 all: build
 	signoff sim $(CONFIG) regulation --corner tt
 
-build: shaper gds
+build: shaper gds netlists
 
 include rtl/shaper.mk
 
@@ -27,6 +27,13 @@ build/gds/%.gds: layout/%.py cells/%.spice
 
 build/gds/gate_driver.gds: | build/gds/pump_switches.gds
 build/gds/ota.gds: | build/gds/gate_driver.gds
+
+# Magic's capacitance extraction, with each MOS's fingers merged back into one device
+netlists: gds
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		python3 layout/merge_fingers.py build/extracted/$$cell.spice build/netlist/$$cell.spice || exit 1; \
+	done
 
 # The layout pictures in doc/ are written by this target
 pictures: gds

@@ -180,8 +180,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - minor
      - Efficiency was 47.3 % at tt before any layout parasitic, and the shaper drew 27.1 uA
        against 15 uA budgeted.
-     - Kept; the extracted run decides.
-     - row ``efficiency`` (on the extracted core once it is drawn).
+     - Kept; the extracted run decides. It gave 44.69 % at tt, so the row is on the pending list
+       (design failure "Efficiency lost to the drawn gate driver's wiring").
+     - row ``efficiency`` on the extracted core.
    * - F9
      - fatal
      - A PI controller on a plant whose gain follows the load 14 : 1 cannot keep a 1 us time
@@ -201,7 +202,8 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - With the shaper's header open, VDDS would float and an always-on gate that senses it
        would draw up to 50 uA at ff_hot.
      - VDDS is pulled to VSS in power-down; SHEN is a delayed copy of the header's enable.
-     - ``powerdown`` (the shaper's cells behind the switch) and ``shaper_wake``.
+     - ``powerdown`` (the shaper's cells behind the switch) and ``shaper_wake``; the planted fault
+       ``shen_delay_short`` (the rail-good delay a tenth as long) fails ``shaper_wake_rail``.
    * - F12
      - serious
      - A short power-down left VOUT above VDD while the precharge closed, which drained VOUT into

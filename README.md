@@ -6,7 +6,9 @@ pump clock is spread by a first-order digital delta-sigma frequency shaper, so t
 largest tone stands lower than that of the same pump on a fixed 16 MHz clock.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the shaper is
-synthesisable SystemVerilog that runs inside ngspice through d_cosim. Nothing is drawn yet.
+synthesisable SystemVerilog that runs inside ngspice through d_cosim. The core (the pump switches
+with Cfly, the gate driver and the OTA) is drawn on the kit's PCells by one KLayout script a block,
+and every row runs on its extracted netlists.
 
 ## Block diagram
 
@@ -36,6 +38,22 @@ plan the top has a VSENSE pin (the divider's top, tied to VOUT in use, split in 
 the injection), the shaper has an output run (8 pump periods after its reset release, so that the
 loop cannot wind up before the pump is clocked), the shaper's power switch sits in a block of its
 own, `shaper_supply`, rather than in `startup`, and `pump_switches` takes ENB.
+
+## Layout
+
+| Block | Script | Size | LVS | Note |
+|---|---|---|---|---|
+| pump_switches | `layout/pump_switches.py` | 443.4 x 306.8 um (136,035 um2) | 29 devices, 9 ports | `doc/layout_pump_switches.rst` |
+| gate_driver | `layout/gate_driver.py` | 5,825.5 um2 | 97 devices, 10 ports | `doc/layout_gate_driver.rst` |
+| ota | `layout/ota.py` | 19,330 um2 | 92 devices, 8 ports | `doc/layout_ota.rst` |
+
+`make gds` writes the GDS to `build/gds/` (never committed), and `make netlists` extracts each block
+with `signoff extract` (capacitance only) and merges Magic's separate fingers back into one device
+each (`layout/merge_fingers.py`), which the macro's configuration simulates. Each drawn block also
+has a configuration of its own, of kind analog (`signoff/BLOCK.toml`): DRC with the kit's deck, LVS,
+extraction, and one row on the block alone (`charge_shortfall`, `driver_bbm`, `offset`). In the
+runs `signoff run signoff/BLOCK.toml` of 2026-12-24 all three passed. The pictures in `doc/` are
+written by `make pictures`.
 
 ## Results
 
@@ -101,20 +119,28 @@ changes moved were not yet on the pending list.
     make test     # what CI runs: build, shaper self-check, pytest, signoff run on each configuration, pending list
     make load-step  # recorded run: the load stepped 0 to 100 uA and back at tt and ss_cold
     make crossings  # recorded run: block testbenches at the crossings of the ranges (doc/crossings.rst)
+    make gds        # the drawn blocks' GDS, from layout/*.py
+    make netlists   # their extracted netlists, fingers merged
+    make pictures   # the layout pictures in doc/
 
-The project needs the `signoff` command on PATH (and ngspice, Verilator, Icarus, Yosys, OpenSTA and
-the IHP SG13G2 kit under `$PDK_ROOT`). `signoff run signoff/enkshapedpump.toml` judges every row of
+The project needs the `signoff` command on PATH (and ngspice, Verilator, Icarus, Yosys, OpenSTA,
+KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `$PYTHON_EXE`, a Python with the
+klayout module). `signoff run signoff/enkshapedpump.toml` judges every row of
 the specification's limits and of the project's own rows; only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
 prints.
 
-## Layout of the repository
+## Files
 
 - `cells/`: the analog blocks and the top, one subcircuit a file.
 - `rtl/`: the shaper, its d_cosim wrapper, the synthesis and power scripts and the self-check.
 - `benches/`: ngspice testbenches, with Python post scripts where a figure needs them.
 - `measure/`: the Python measurements, tested by `tests/`.
-- `signoff/`: the configuration, the copy of the locked limits, the pending list.
+- `signoff/`: the configuration, the copy of the locked limits, the pending list, and one
+  configuration for each drawn block.
+- `layout/`: the layout scripts, the picture writer and the finger merger.
+- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
+- `doc/layout_*.rst`, `doc/layout_*.png`: each drawn block's layout.
 - `benches/crossings.toml`: the crossing corners for `make crossings`, outside CI.
 - `doc/crossings.rst`: the results of `make crossings`.
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
