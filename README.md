@@ -91,9 +91,11 @@ ranges": every row holds there but the lv device rows, which are open already.
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-CI wall time: not yet measured for this circuit. The last CI run on record, on an earlier commit of
-2026-12-23, took 2896 s on 8 cores and ended SIGNOFF FAIL, because three rows that its timing
-changes moved were not yet on the pending list.
+CI wall time: 3612 s (about 60 minutes) for `bash .ci/run` on a clean clone of commit 8d41679 with
+an empty HOME, on 8 cores, 2026-12-24; its verdict was SIGNOFF OPEN, with every failed item on the
+pending list. Two to three other ngspice runs shared the machine for most of that time, so the
+figure is high; the testbenches' CPU seconds add up to the 44 minutes or more that `ci_time` on the
+pending list gives.
 
 ## Commands
 
