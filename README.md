@@ -108,7 +108,7 @@ Their causes are not yet known beyond what "Rows missed on the extracted core" r
 are on the pending list with the efficiency row.
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic (CROSSOVER_EXTRACTED), inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
+schematic and 383 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
 94.0 mV and 2.64 us (up) and 84.5 mV and 2.54 us (down) at tt, and 114.0 mV and 3.11 us, 109.2 mV
 and 2.98 us at ss_cold, against a budget of 100 mV and 3 us, which stays on the pending list. The
 crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
@@ -118,11 +118,11 @@ ranges": every row holds there but the lv device rows, which are open already.
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-CI wall time: 3612 s (about 60 minutes) for `bash .ci/run` on a clean clone of commit 8d41679 with
-an empty HOME, on 8 cores, 2026-12-24; its verdict was SIGNOFF OPEN, with every failed item on the
-pending list. Two to three other ngspice runs shared the machine for most of that time, so the
-figure is high; the testbenches' CPU seconds add up to the 44 minutes or more that `ci_time` on the
-pending list gives.
+CI wall time: 5198 s (about 87 minutes) for `bash .ci/run` on a clean clone of commit 4d24c44 with
+an empty HOME, on 8 cores, 2026-12-24 (two block runs shared the machine in its first minutes);
+its verdict was SIGNOFF OPEN for the macro, with every failed item on the pending list, and
+SIGNOFF PASS for each drawn block. The schematic-only run before it (commit 8d41679) took 3612 s
+while sharing the machine with two to three other ngspice runs.
 
 ## Commands
 
