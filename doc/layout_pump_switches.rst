@@ -83,7 +83,8 @@ next), holds VOUT at 1.8 V through 10 Ohm with 300 pF, feeds VDD through 0.5 Ohm
 from a diode finger at a fortieth of 115 uA. The limit is the 40 mV that the headroom budget gives
 M1 and M3.
 
-Results of ``signoff run signoff/pump_switches.toml`` (SIGNOFF PASS):
+Results of ``signoff run signoff/pump_switches.toml`` on 2026-12-24 (SIGNOFF PASS), on the extracted
+layout:
 
 .. list-table::
    :header-rows: 1
