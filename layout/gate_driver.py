@@ -18,23 +18,44 @@ LAYERS = {
 PORTS = ["PCLK", "ENI", "RUN", "VOUT", "VDD", "VSS", "P1", "P2B", "G1", "G2"]
 
 # FLOORPLAN
-# Bottom to top: the VOUT-well hv PMOS with the G2 and GB drivers by the port edge, the hv NMOS,
-# then the lv logic. The two lv PMOS rows share the VDD well with the two hv sense PMOS.
+# Bottom to top: the VOUT-well hv PMOS, the hv NMOS, then two lv strips (NMOS under PMOS, and PMOS
+# under NMOS) that share one VDD well with the two hv sense PMOS. The transfer half and G2 sit on the
+# left, the charge half, the boot shifter and G1 on the right, so that each chain runs along its rows
+# and the sense inverters that cross between the halves meet in the middle. A number is a gap in um,
+# used to line a stage up with its partner in the next row.
 ROWS = [
-    ("pmos", "VOUT", ["XGBP", "XGXP", "XLBPA", "XLBPB", "XS2P", "XL2PA", "XL2PB", "XG2AP", "XG2BP"]),
-    ("nmos", "VSS", ["XMG1", "XMA", "XMB", "XMG2", "XGBN", "XGXN", "XLBNA", "XLBNB", "XS1N", "XS2N",
-                     "XS2BN", "XL2NA", "XL2NB", "XG2AN", "XG2BN"]),
-    ("nmos", "VSS", ["XP1N", "XP2N", "XP2IN", "XP2AN", "XP2BN", "XP2K", "XM2SN", "XC7N", "XC5N", "XC6N",
-                     "XC4N", "XC9N", "XC8N", "XC8R", "XIE1N", "XT4N", "XT7N", "XT6N", "XT6R"]),
-    ("pmos", "VDD", ["XP1P", "XP2P", "XP2IP", "XP2AP", "XP2BP", "XM2SP", "XC7P", "XC5P", "XC6P", "XC4P",
-                     "XC9P", "XC8P", "XC8Q", "XIE1P", "XT4P", "XT7P", "XT6P", "XT6Q"]),
-    ("pmos", "VDD", ["XS1P", "XS2BP", "XS3P", "XS3R", "XS4P", "XS4BP", "XIC1P", "XIC2P", "XT5P", "XT1P",
-                     "XT2P", "XT3P", "XC1P", "XC2P", "XC3P"]),
-    ("nmos", "VSS", ["XS3N", "XS4N", "XS4R", "XS4BN", "XIC1N", "XIC2N", "XT1N", "XT2N", "XT3N", "XT5N",
-                     "XTKA", "XTKB", "XC1N", "XC2N", "XC3N", "XCKA", "XCKB"]),
+    ("pmos", "VOUT", ["XG2BP", "@XS2N", "XS2P", "@XG2AN", "XG2AP", "@XL2NA", "XL2PA", "@XL2NB", "XL2PB",
+                      "@XLBNB", "XLBPB", "@XLBNA", "XLBPA", "@XGXN", "XGXP", "@XGBN", "XGBP"]),
+    ("nmos", "VSS", ["XG2BN", "@XS2P", "XS2N", "@XG2AP", "XG2AN", "@XL2PA", "XL2NA", "@XL2PB", "XL2NB", "XS2BN",
+                     "@XLBPB", "XLBNB", "@XLBPA", "XLBNA", "@XGXP", "XGXN", "@XGBP", "XGBN", "XS1N", "XMG1", "XMA",
+                     "XMB", "XMG2"]),
+    ("nmos", "VSS", ["XP2N", "@XP2IP", "XP2IN", "@XP2AP", "XP2AN", "@XP2BP", "XP2BN", "XP2K", "@XM2SP", "XM2SN",
+                     "@XT4P", "XT4N", "@XT7P", "XT7N", "@XS4P", "XS4N", "XS4R", "@XS4BP", "XS4BN", "@XS3P", "XS3N",
+                     "@XP1P", "XP1N", "@XC7P", "XC7N", "@XC5P", "XC5N", "@XC6P", "XC6N", "@XIE1P", "XIE1N",
+                     "@XC4P", "XC4N", "@XC9P", "XC9N"]),
+    ("pmos", "VDD", ["XP2P", "@XP2IN", "XP2IP", "@XP2AN", "XP2AP", "@XP2BN", "XP2BP", "@XM2SN", "XM2SP",
+                     "@XT4N", "XT4P", "@XT7N", "XT7P", "@XS4N", "XS4P", "@XS4BN", "XS4BP", "XS2BP", "XS1P",
+                     "@XS3N", "XS3P", "XS3R", "@XP1N", "XP1P", "@XC7N", "XC7P", "@XC5N", "XC5P", "@XC6N", "XC6P",
+                     "@XIE1N", "XIE1P", "@XC4N", "XC4P", "@XC9N", "XC9P"]),
+    ("pmos", "VDD", ["@XT7P", "XT6Q", "@XT6N", "XT6P", "@XT1N", "XT1P", "@XT2N", "XT2P", "@XT3N", "XT3P",
+                     "@XT5N", "XT5P", "@XIC2N", "XIC2P", "@XIC1N", "XIC1P", "@XC3N", "XC3P", "@XC2N", "XC2P",
+                     "@XC1N", "XC1P", "@XC8N", "XC8P", "XC8Q"]),
+    ("nmos", "VSS", ["@XT6Q", "XT6R", "@XT6P", "XT6N", "@XT1P", "XT1N", "XTKA", "@XT2P", "XT2N", "XTKB",
+                     "@XT3P", "XT3N", "@XT5P", "XT5N", "@XIC2P", "XIC2N", "@XIC1P", "XIC1N", "@XC3P", "XC3N",
+                     "XCKB", "@XC2P", "XC2N", "XCKA", "@XC1P", "XC1N", "@XC8P", "XC8N", "XC8R"]),
 ]
-# Boot capacitors right of the rows, bottom up; each plate is fed by a Metal5 strap from its net's column
-CAPS = ["XCB1", "XT6C", "XC8C", "XCB2"]
+
+# CAPACITORS
+# Slot -1 is left of the rows, slots 0 and 1 right of them. Each capacitor's bottom edge, and with it
+# its bottom plate strap, sits on the named band, and its top plate strap 1.58 um above. XCB1's straps
+# pass under XCB2, so XCB2 must sit above them.
+CAPS = [
+    ("XCB1", 1, 1),
+    ("XCB2", 0, 3),
+    ("XC8C", 0, 7),
+    ("XT6C", -1, 8),
+]
+STRAP_RISE = 1.58
 
 GAP = 0.6           # Activ to Activ in a row
 TAP_GAP = 1.5       # tap to the row's end device
@@ -128,6 +149,17 @@ def mos_cell(drawing, device):
     return drawing.pcell(kind[device["model"]], w=device["w"], l=device["l"], ng=device["ng"])
 
 
+def free_column(columns, want, low, high, spacing, steps, array_right):
+    for step in range(steps):
+        x = round((want + (step + 1) // 2 * COLUMN * (1 if step % 2 else -1)) * 200) / 200
+        if not 0.5 <= x <= array_right - 0.5:
+            continue
+        if not any(abs(x - cx) < spacing - 1e-6 and low <= chigh + 1 and clow <= high + 1
+                   for cx, clow, chigh in columns.values()):
+            return x
+    return None
+
+
 def route(rows, terminals, cap_nets, reach):
     # COLUMNS
     # One Metal4 column per net that spans bands. Ports run to the bottom edge (band -1); a
@@ -152,13 +184,11 @@ def route(rows, terminals, cap_nets, reach):
             continue
         xs = [x for (band, n), found in terminals.items() if n == net for x in found]
         want = sum(xs) / len(xs)
-        for step in range(400):
-            x = round((want + (step + 1) // 2 * COLUMN * (1 if step % 2 else -1)) * 200) / 200
-            if not 0.5 <= x <= array_right - 0.5:
-                continue
-            clash = any(abs(x - cx) < COLUMN - 1e-6 and low <= chigh + 1 and clow <= high + 1
-                        for cx, clow, chigh in columns.values())
-            if not clash:
+        # a free pitch on either side first, within 3 um of the pins, since neighbouring columns couple
+        # more than the extra track length costs
+        for spacing, steps in ((2 * COLUMN, 13), (COLUMN, 400)):
+            x = free_column(columns, want, low, high, spacing, steps, array_right)
+            if x is not None:
                 columns[net] = (x, low, high)
                 break
         else:
@@ -206,30 +236,41 @@ def route(rows, terminals, cap_nets, reach):
     return columns, tracks, band_y, row_y, array_top
 
 
-def cap_places(devices, bottom):
-    """Each capacitor's corner and the heights of its bottom and top plate straps, stacked from the bottom row."""
-    places, y = [], bottom
-    for name in CAPS:
-        side = float(devices[name]["w"].rstrip("u"))
-        middle = y + side / 2
-        places.append((name, y, middle - min(2.0, side / 2), middle))
-        y += side + 1.2 + 3.0
+def cap_places(devices, band_y, array_right):
+    """Each capacitor's corner and the heights of its bottom and top plate straps."""
+    side = {name: float(devices[name]["w"].rstrip("u")) for name, slot, band in CAPS}
+    width = {}
+    for name, slot, band in CAPS:
+        width[slot] = max(width.get(slot, 0.0), side[name])
+    places, taken = [], {}
+    for name, slot, band in CAPS:
+        y = band_y[band]
+        if slot < 0:
+            x = -4.0 - side[name]
+        else:
+            x = array_right + 4.0 + sum(width[s] + 4.0 for s in width if 0 <= s < slot)
+        for low, high in taken.get(slot, []):
+            if y < high + 1.2 and low < y + side[name] + 1.2:
+                raise RuntimeError(f"{name} overlaps another capacitor in slot {slot}")
+        taken.setdefault(slot, []).append((y, y + side[name]))
+        places.append((name, x, y, y, y + STRAP_RISE))
     return places
 
 
-def build(path):
-    load_kit()
-    devices = read_schematic()
-    drawing = Drawing()
-
-    # DEVICES IN ROWS
-    # terminals[(band, net)] holds the x of every pin that lands on that band's tracks: band 2k is the
-    # gate band under row k, band 2k+1 the source and drain band over it
-    rows, terminals = [], {}
+def place_rows(drawing, devices, where):
+    """terminals[(band, net)] holds the x of every pin that lands on that band's tracks: band 2k is the
+    gate band under row k, band 2k+1 the source and drain band over it."""
+    rows, terminals, found = [], {}, {}
     for number, (kind, well, names) in enumerate(ROWS):
         x, placed, pins = TAP_GAP + 1.0, [], []
         height, previous = 0.0, None
         for name in names:
+            if not isinstance(name, str):
+                x += name
+                continue
+            if name.startswith("@"):
+                x = max(x, where.get(name[1:], x))
+                continue
             device = devices[name]
             hv = device["model"].startswith("sg13_hv")
             if previous is not None and hv != previous:
@@ -241,6 +282,7 @@ def build(path):
             activ = cell.bbox_per_layer(drawing.index["Activ"])
             drain, gate, source = device["nets"][:3]
             placed.append((name, cell, x, strips, gates, activ))
+            found[name] = x
             for k, strip in enumerate(strips):
                 pins.append((2 * number + 1, source if k % 2 == 0 else drain, x + strip.center().x / 1000, activ.top / 1000))
             for poly in gates:
@@ -252,17 +294,35 @@ def build(path):
         for tap in taps:
             pins.append((2 * number + 1, well, tap + 0.5, 1.0))
         rows.append({"kind": kind, "well": well, "placed": placed, "taps": taps, "height": max(height, 1.0),
-                     "right": right + 1.0, "hv": any(devices[n]["model"].startswith("sg13_hv") for n in names)})
+                     "right": right + 1.0, "hv": any(devices[p[0]]["model"].startswith("sg13_hv") for p in placed)})
         for band, net, px, _ in pins:
             terminals.setdefault((band, net), []).append(px)
+    return rows, terminals, found
+
+
+def build(path):
+    load_kit()
+    devices = read_schematic()
+    drawing = Drawing()
+
+    # DEVICES IN ROWS
+    # Three passes, so that a device can line up with one in a later row
+    where = {}
+    for attempt in range(3):
+        rows, terminals, where = place_rows(drawing, devices, where)
 
     # Two passes: the first finds the heights, and so the bands beside each capacitor's straps
-    cap_nets = {net for name in CAPS for net in devices[name]["nets"]}
+    placed = [p[0] for row in rows for p in row["placed"]] + [name for name, slot, band in CAPS]
+    missing = set(devices) - set(placed)
+    if missing or len(placed) != len(set(placed)):
+        raise RuntimeError(f"devices not placed exactly once: {sorted(missing)}")
+    cap_nets = {net for name, slot, band in CAPS for net in devices[name]["nets"]}
     reach = {}
     for attempt in range(2):
         columns, tracks, band_y, row_y, array_top = route(rows, terminals, cap_nets, reach)
         reach = {}
-        for name, cap_y, strap_bottom, strap_top in cap_places(devices, row_y[0]):
+        array_right = max(row["right"] for row in rows)
+        for name, cap_x, cap_y, strap_bottom, strap_top in cap_places(devices, band_y, array_right):
             for net, strap in zip(devices[name]["nets"], (strap_top, strap_bottom)):
                 band = min(range(len(band_y)), key=lambda b: abs(band_y[b] - strap))
                 reach.setdefault(net, []).append(band)
@@ -347,27 +407,30 @@ def build(path):
         column_extent[net] = [cx, bottom, max(ys)]
 
     # CAPACITORS
-    cap_x = array_right + 4.0
-    for name, cap_y, strap_bottom, strap_top in cap_places(devices, row_y[0]):
+    for name, cap_x, cap_y, strap_bottom, strap_top in cap_places(devices, band_y, array_right):
         device = devices[name]
+        side = float(device["w"].rstrip("u"))
         top_net, bottom_net = device["nets"]
         drawing.place(drawing.pcell("cmim", w=device["w"], l=device["l"]), cap_x, cap_y)
+        left = cap_x < 0
+        near = cap_x + side if left else cap_x
 
         # bottom plate: the strap runs into the Metal5 margin
         cx = columns[bottom_net][0]
         drawing.via45(cx, strap_bottom)
-        drawing.box("Metal5", cx - 0.145, strap_bottom - 0.2, cap_x, strap_bottom + 0.2)
+        drawing.box("Metal5", cx, strap_bottom - 0.2, near, strap_bottom + 0.2)
         column_extent[bottom_net][1] = min(column_extent[bottom_net][1], strap_bottom - 0.145)
         column_extent[bottom_net][2] = max(column_extent[bottom_net][2], strap_bottom + 0.145)
 
-        # top plate: strap to a TopVia1 landing left of the plate, TopMetal1 into the capacitor
+        # top plate: strap to a TopVia1 landing beside the plate, TopMetal1 into the capacitor
         cx = columns[top_net][0]
-        land = cap_x - 0.6 - 0.6 - 0.31
+        land = near + 1.51 if left else near - 1.51
+        inner = near - 1.6 if left else near + 1.6
         drawing.via45(cx, strap_top)
-        drawing.box("Metal5", cx - 0.145, strap_top - 0.2, land + 0.31, strap_top + 0.2)
+        drawing.box("Metal5", cx, strap_top - 0.2, land, strap_top + 0.2)
         drawing.square("Metal5", land, strap_top, 0.31)
         drawing.square("TopVia1", land, strap_top, 0.21)
-        drawing.box("TopMetal1", land - 0.82, strap_top - 0.82, cap_x + 1.6, strap_top + 0.82)
+        drawing.box("TopMetal1", land + (0.82 if left else -0.82), strap_top - 0.82, inner, strap_top + 0.82)
         column_extent[top_net][1] = min(column_extent[top_net][1], strap_top - 0.145)
         column_extent[top_net][2] = max(column_extent[top_net][2], strap_top + 0.145)
 
