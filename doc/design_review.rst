@@ -114,7 +114,10 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
        runs only the charge half. In a slow VDD ramp the pump started before VDD could carry the
        load, lost VOUT, and could not restart (G1 is stacked on VOUT); the start-up block now
        resets the shaper whenever VOUT falls about an hv threshold below VDD, which restarts the
-       wake-up from a precharged VOUT.
+       wake-up from a precharged VOUT. On the extracted core the ramp still overshoots at
+       ff_hot through the integrator's wind-up (design failure "VOUT overshoot after a slow supply
+       ramp"), and a VOUT held 0.5 V below VDD can stall the gate driver (design failure "Rows
+       missed on the extracted core").
      - ``sequence`` (CLK 2.8 us after EN): rows ``sequence_vout_peak``, ``sequence_g1_peak``,
        ``sequence_final``; ``bias_start`` ramp rows.
    * - S2
@@ -180,8 +183,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - minor
      - Efficiency was 47.3 % at tt before any layout parasitic, and the shaper drew 27.1 uA
        against 15 uA budgeted.
-     - Kept; the extracted run decides. It gave 44.69 % at tt, so the row is on the pending list
-       (design failure "Efficiency lost to the drawn gate driver's wiring").
+     - Kept; the extracted run decides. It gave 44.69 % at tt with the first gate driver layout
+       and 46.04 % with the second, whose stages sit side by side (design failure "Efficiency
+       lost to the drawn gate driver's wiring").
      - row ``efficiency`` on the extracted core.
    * - F9
      - fatal

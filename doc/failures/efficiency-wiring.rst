@@ -16,6 +16,8 @@ Cause, from the extracted netlists against the wire loads that the schematics ca
 - The shaper draws 27.1 uA by OpenSTA against the 15 uA budgeted, which was already known before
   the layout (design review F8) and left the row 1.6 % of margin on the schematic.
 
-Fix: not made yet. The row stays on the pending list. The gate driver's layout should place each
-stage's devices side by side so that its nets stay short, and the shaper's flops should see fewer
-clock edges.
+Fix: the gate driver was placed again with each stage's devices side by side (doc "gate_driver
+layout"), which brought its wiring from 471 to 357 fF. ``signoff sim signoff/enkshapedpump.toml
+regulation --corner tt,ss_cold --at iload=1e-4`` on the extracted core (2026-12-24) then gave
+46.04 % at tt, with 331.8 uA from the supply for 101.7 uA delivered. The shaper's 27.1 uA is
+unchanged and leaves the row about 1 % of margin.
