@@ -23,3 +23,7 @@ that it is no single coupled pair but the trajectory that the coupling gives. Th
 Fix: not made yet. ``reltol = 1e-4`` in the accuracy deck ran the eight ff_hot no-load samples in
 about 370 CPU s each against about 200 s, which would put CI near 110 minutes. The row
 ``vout_mean`` stays on the pending list with the stopped run.
+
+The CI run on a clean clone of 8c6a234 (2026-12-24) stopped the same ff_hot sample at the same
+instant, and also ss_cold, no load, sample 7, whose transient could not find its initial time
+point ("Transient op failed"). That second stop has not been looked into.

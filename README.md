@@ -44,7 +44,7 @@ own, `shaper_supply`, rather than in `startup`, and `pump_switches` takes ENB.
 | Block | Script | Size | LVS | Note |
 |---|---|---|---|---|
 | pump_switches | `layout/pump_switches.py` | 443.4 x 306.8 um (136,035 um2) | 29 devices, 9 ports | `doc/layout_pump_switches.rst` |
-| gate_driver | `layout/gate_driver.py` | 5,825.5 um2 | 97 devices, 10 ports | `doc/layout_gate_driver.rst` |
+| gate_driver | `layout/gate_driver.py` | 7,140.7 um2 | 97 devices, 10 ports | `doc/layout_gate_driver.rst` |
 | ota | `layout/ota.py` | 19,330 um2 | 92 devices, 8 ports | `doc/layout_ota.rst` |
 
 `make gds` writes the GDS to `build/gds/` (never committed), and `make netlists` extracts each block
@@ -57,7 +57,7 @@ written by `make pictures`.
 
 ## Results
 
-The figures in the column "Extracted" come from the CI run of 2026-12-24 on a clean clone (`signoff
+The figures in the column "Extracted" come from the CI run of 2026-12-24 on a clean clone of commit 8c6a234, with the gate driver placed a second time (`signoff
 run signoff/enkshapedpump.toml`), in which the three drawn blocks are simulated from their extracted
 netlists (capacitance only, fingers merged) and the other blocks from their schematics. The column
 "Schematic" gives the runs `signoff sim signoff/enkshapedpump.toml BENCH --corner tt,ss_cold,ff_hot` of
@@ -71,13 +71,13 @@ transistors behind its power switch (power-down).
 |---|---|---|---|---|
 | function_tt: VOUT mean at 100 uA, tt | 1.746 to 1.854 V | 1.8020 V | 1.8020 V | met |
 | function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.8007 to 1.8029 V | 1.8003 to 1.8029 V | met |
-| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1 of 48 runs stopped (ff_hot, no load) | 1.779 to 1.831 V | pending |
-| ripple at 100 uA, spread clock | at most 40 mV | 34.0 mV (ss_cold) | 26.1 mV (ss_cold) | met |
-| efficiency at 100 uA, tt | at least 45 % | 44.69 % | 46.6 % | pending |
-| no-load supply current, tt | at most 160 uA | 135.1 uA | 120.7 uA | met |
-| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 3.24 us (ss_cold) | 2.83 us (ss_cold) | met |
+| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 2 of 48 runs stopped (ff_hot and ss_cold, no load) | 1.779 to 1.831 V | pending |
+| ripple at 100 uA, spread clock | at most 40 mV | 28.6 mV (ss_cold) | 26.1 mV (ss_cold) | met |
+| efficiency at 100 uA, tt | at least 45 % | 46.04 % | 46.6 % | met |
+| no-load supply current, tt | at most 160 uA | 125.1 uA | 120.7 uA | met |
+| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 3.06 us (ss_cold) | 2.83 us (ss_cold) | met |
 | power-down current | at most 2 uA | 1.50 uA (ff_hot) | 1.51 uA (ff_hot) | met |
-| phase margin, 0 and 100 uA | at least 45 deg | 48.4 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
+| phase margin, 0 and 100 uA | at least 45 deg | 48.3 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
 | reference start-up | at most 2 us | 1.42 us (ss_cold) | 1.10 us (ss_cold) | met |
 | tone reduction, model ripple | | not built yet | | pending |
 | shaper bench, reset test, flow slack and routing | | not built yet | | pending |
@@ -86,29 +86,32 @@ The project's own rows (design review findings):
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
-| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8031 V | 1.8008 V | met |
-| ct_shortfall (ss_cold) | at most 40 mV | 12.4 mV | 1.82 mV | met |
-| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 42.1 mV | 6.15 mV | pending |
-| break_before_make: smallest of the four gaps | at least 1 ns | 2.85 ns (ff_hot) | 1.65 ns (ff_hot) | met |
-| vg_kick | at most 10 mV | 4.54 mV (ss_cold) | 4.93 mV (ss_cold) | met |
-| vout_drift: first to last level hold of the ripple window | at most 2 mV | 3.62 mV (ss_cold) | 0.87 mV (ss_cold) | pending |
-| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.074 V, -0.117 V | -0.111 V, -0.169 V | met |
-| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.785 V, 1.815 V | 1.784 V, 1.811 V | met |
-| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.58 % | 0.15 % | met |
+| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8009 V | 1.8008 V | met |
+| ct_shortfall (ss_cold) | at most 40 mV | 4.45 mV | 1.82 mV | met |
+| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.55 mV | 6.15 mV | met |
+| break_before_make: smallest of the four gaps | at least 1 ns | 2.40 ns (ff_hot) | 1.65 ns (ff_hot) | met |
+| vg_kick | at most 10 mV | 3.81 mV (ss_cold) | 4.93 mV (ss_cold) | met |
+| vout_drift: first to last level hold of the ripple window | at most 2 mV | 1.65 mV (ss_cold) | 0.87 mV (ss_cold) | met |
+| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.086 V, -0.134 V | -0.111 V, -0.169 V | met |
+| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.784 V, 1.811 V | 1.784 V, 1.811 V | met |
+| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.29 % | 0.15 % | met |
 | shaper_wake_rail: VDDS short of VDD at reset release | at most 5 % | 0.25 % | 0.25 % | met |
 | shaper_wake_edges: first PCLK edges against the RTL | at most 1 ns | 0.81 ns | 0.81 ns | met |
-| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.835 V, 2.965 V, 1.804 to 1.809 V | 1.829 V, 2.981 V, 1.804 V | met |
-| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 2.015 V (ff_hot) | 1.970 V | pending |
-| ramp_g1_peak | at most 3.2 V | 2.982 V | 2.980 V | met |
-| ramp_final | 1.746 to 1.854 V | 0.681 V at tt (no start), 1.803 to 1.805 V elsewhere | 1.801 to 1.803 V | pending |
-| powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.432 V, 1.467 V, 1.467 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
+| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.830 V, 2.967 V, 1.804 to 1.805 V | 1.829 V, 2.981 V, 1.804 V | met |
+| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9835 V (ff_hot) | 1.970 V | pending |
+| ramp_g1_peak | at most 3.2 V | 2.970 V | 2.980 V | met |
+| ramp_final | 1.746 to 1.854 V | 1.802 to 1.803 V | 1.801 to 1.803 V | met |
+| powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.429 V, 1.466 V, 1.466 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
 
-The extracted core misses five rows that the schematic meets.
-Their causes are not yet known beyond what "Rows missed on the extracted core" records, and they
-are on the pending list with the efficiency row.
+With the first gate driver layout the extracted core missed five rows that the schematic meets.
+The gate driver was the cause, through the wiring on its sensing nodes, and with its second
+placement four of them are met (design failure "Rows missed on the extracted core"). The ramp's
+VOUT peak is still 3.5 mV over its limit at ff_hot, and two mismatch runs stop, so ``vout_mean``
+has no figure (design failures "VOUT overshoot after a slow supply ramp" and "Timestep too small
+with the extracted gate driver").
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic and 383 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
+schematic and 419 to 651 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
 94.0 mV and 2.64 us (up) and 84.5 mV and 2.54 us (down) at tt, and 114.0 mV and 3.11 us, 109.2 mV
 and 2.98 us at ss_cold, against a budget of 100 mV and 3 us, which stays on the pending list. The
 crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
@@ -118,10 +121,10 @@ ranges": every row holds there but the lv device rows, which are open already.
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-CI wall time: 5198 s (about 87 minutes) for `bash .ci/run` on a clean clone of commit 4d24c44 with
-an empty HOME, on 8 cores, 2026-12-24 (two block runs shared the machine in its first minutes);
-its verdict was SIGNOFF OPEN for the macro, with every failed item on the pending list, and
-SIGNOFF PASS for each drawn block. The schematic-only run before it (commit 8d41679) took 3612 s
+CI wall time: 4494 s (about 75 minutes) for `bash .ci/run` on a clean clone of commit 8c6a234 with
+an empty HOME, on 8 cores, 2026-12-24; its verdict was SIGNOFF OPEN for the macro, with every
+failed item on the pending list, and SIGNOFF PASS for each drawn block. The run before it, with
+the first gate driver layout (commit 4d24c44), took 5198 s. The schematic-only run before it (commit 8d41679) took 3612 s
 while sharing the machine with two to three other ngspice runs.
 
 ## Commands
