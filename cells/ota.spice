@@ -91,6 +91,20 @@ XMNB2 cascode_foot cascode VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.1
 XRZ ctl zero VSS rppd w=1u l=750u
 XCC zero VSS cap_cmim w=70u l=70u
 
+* ANTI-WINDUP CLAMP
+* MAW keeps zero from winding far above its running level while the pump lacks headroom (VDD
+* ramped slowly with EN high). aw_ref copies MG and RS at a quarter scale, fed two reference units
+* and a quarter of MPS, about twice the full-load pass current. MAW is an eighth of MAD, so in
+* regulation it leaks under 15 nA into zero at ss_cold, where aw_ref is nearest the running level.
+XMAC aw_ref pbias vdd_bias VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMAS aw_ref pbias vdd_bias VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMAG aw_ref aw_ref aw_source VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRAS aw_source VSS VSS rppd w=1u l=360u
+* MAD and MAW each in its own n-well on its source, for the headroom under aw_ref at ss_cold
+XMAD aw_gate aw_gate aw_ref aw_ref sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAN aw_gate nbias VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAW VSS aw_gate zero zero sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * TRANSCONDUCTOR
 * MG sinks the diode's current from VG. RS (23 kOhm, 90 squares) times MG's body factor is about
 * twice MG's own 1/gm at no load, so the pass transconductance K*Gm stays within 0.60 to 0.78 mS
@@ -174,6 +188,7 @@ XBO1P BIASOK okb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * VG to VDD turns MPP off; ctl to VSS turns MG off, and zero follows through Rz
 XMPD VG ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCD ctl enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMAP aw_gate enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * vdd_bias and the sense supply are held at VDD. With vdd_bias left floating behind the header,
 * the operating point of the whole macro did not converge at ss_cold. Held, the PMOS under the
 * header leak about 60 nA more at ff_hot (0.32 uA for the OTA in ota_block).

@@ -23,17 +23,18 @@ LAYERS = {
 # a dummy (w, l, every terminal on the row's supply), a well tap, or the start of an
 # n-well of another net. Every terminal is wired up into the channel above its row.
 ROWS = [
-    ("n", ["XRZ", "XRB", "XRS", "XRSR"]),
+    ("n", ["XRZ", "XRB", "XRS", "XRSR", "XRAS"]),
     ("n", ["tap", "dummy 2u 10u", "XMN3/2", "XMN4/2", "tap", "XMN5/2", "XMN7/2", "tap",
            "XMN7/2", "XMN5/2", "tap", "XMN4/2", "XMN3/2", "dummy 2u 10u", "tap"]),
     ("n", ["tap", "XMN1", "XMN2", "XMSN", "XMSU", "tap", "XMSE3", "XMNB2", "XMNB1", "tap",
-           "XMN6", "XMN8", "XMG", "XMGR", "tap", "XMNS", "XMGS", "XMHZ1", "XMHC1", "tap",
+           "XMN6", "XMN8", "XMG", "XMGR", "XMAG", "XMAN", "tap", "XMNS", "XMGS", "XMHZ1", "XMHC1", "tap",
            "XMLE1", "XMLR1", "XMLH1", "XMLH2", "XMLH5", "XMSD", "XMCN", "XMCC", "XMCL1", "XMCL2", "tap",
            "XMRG1", "XMBG1", "XBS1N", "XBS2N", "XBS3N", "XMSE4", "XBI1N", "tap",
-           "XBN1N", "XBN2N", "XBA1N", "XBA2N", "XBA3N", "XBO1N", "XMCD", "tap"]),
-    ("p", ["tap", "XMHD", "XMCP", "XMBP", "XMT", "XMPB", "tap", "XMPS", "XMPR",
+           "XBN1N", "XBN2N", "XBA1N", "XBA2N", "XBA3N", "XBO1N", "XMCD", "XMAP", "tap"]),
+    ("p", ["tap", "XMHD", "XMCP", "XMBP", "XMT", "XMPB", "tap", "XMPS", "XMPR", "XMAC", "XMAS",
            "well degen", "tap", "XMP2/4", "XMP2/4", "well VDD", "tap", "XMP1",
-           "well degen", "XMP2/4", "XMP2/4", "tap", "well VDD", "tap", "XMSP", "tap"]),
+           "well degen", "XMP2/4", "XMP2/4", "tap", "well VDD", "tap", "XMSP", "tap",
+           "well aw_ref", "tap", "XMAD", "well zero", "tap", "XMAW"]),
     ("p", ["tap", "dummy 5u 1u", "XMI1/4", "XMI2/4", "XMI1/4", "XMI2/4", "tap",
            "XMI2/4", "XMI1/4", "XMI2/4", "XMI1/4", "dummy 5u 1u", "tap",
            "XMP3/2", "XMP4/2", "XMP4/2", "XMP3/2", "tap", "XMD", "XMPD", "XMPB2", "XMBH", "tap"]),
@@ -44,7 +45,7 @@ ROWS = [
 
 # rppd drawn as straight segments joined on Metal1. A bend would simulate 0.9 um shorter than
 # the extraction counts it, 3.8 % of Rz with 31 bends; each joint adds only two heads (70 Ohm).
-SEGMENTS = {"XRZ": 16, "XRB": 4, "XRS": 2, "XRSR": 2}
+SEGMENTS = {"XRZ": 16, "XRB": 4, "XRS": 2, "XRSR": 2, "XRAS": 8}
 
 # Each plate lands on a track of its net through a stack at its own x in the gap
 # between Cc and Cs. Plates: top is TopMetal1, bottom is Metal5.
