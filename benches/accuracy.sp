@@ -21,6 +21,16 @@ Xload vout 0 tb_load iref={iload}
 
 .save v(vout)
 
+* OPERATING POINT AND TOLERANCES
+* Newton starts from the power-down state, PCG at VDD through XPCE and XPCV and MPC off. From all
+* nodes at zero, gmin stepping for sample 7 at ss_cold, no load, followed a state with PCG pulled low
+* and MPC on, and every op aid failed (design failure "Second operating point in power-down").
+.nodeset v(xdut.xsu.pcg)={vdd}
+* The tighter charge tolerance lets the gate driver's small nodes limit the step, and xtrtol takes
+* back the trtol of 1 that the XSPICE devices force. With 1 pC a sample at ff_hot stopped at a
+* transfer start (design failure "Timestep too small with the extracted gate driver").
+.option chgtol=3e-14 xtrtol=7
+
 .control
 * Steps of at most 200 ps: longer ones across a switching chain stopped the run (design failure "Timestep too small in long runs").
 * The window, one level hold of 2 us, opens 5 us after EN, two loop time constants after the
