@@ -114,10 +114,11 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
        runs only the charge half. In a slow VDD ramp the pump started before VDD could carry the
        load, lost VOUT, and could not restart (G1 is stacked on VOUT); the start-up block now
        resets the shaper whenever VOUT falls about an hv threshold below VDD, which restarts the
-       wake-up from a precharged VOUT. On the extracted core the ramp still overshoots at
-       ff_hot through the integrator's wind-up (design failure "VOUT overshoot after a slow supply
-       ramp"), and a VOUT held 0.5 V below VDD can stall the gate driver (design failure "Rows
-       missed on the extracted core").
+       wake-up from a precharged VOUT. On the extracted core the integrator wound up while the
+       pump lacked headroom, and the ramp overshot at ff_hot; an anti-windup clamp on the OTA's
+       integrator node now holds it (design failure "VOUT overshoot after a slow supply ramp").
+       A VOUT held 0.5 V below VDD can still stall the gate driver (design failure "Rows missed
+       on the extracted core").
      - ``sequence`` (CLK 2.8 us after EN): rows ``sequence_vout_peak``, ``sequence_g1_peak``,
        ``sequence_final``; ``bias_start`` ramp rows.
    * - S2

@@ -101,9 +101,10 @@ The CI run gives the figures of every row (README).
 Left open
 ---------
 
-- ``ramp_vout_peak`` is still 3.5 mV over its limit at ff_hot (design failure "VOUT overshoot
-  after a slow supply ramp").
-- ``vout_mean``: one mismatch run still stops (design failure "Timestep too small with the
+- ``ramp_vout_peak`` was still 3.5 mV over its limit at ff_hot. It is met since the OTA's
+  anti-windup clamp (design failure "VOUT overshoot after a slow supply ramp").
+- ``vout_mean``: one mismatch run stopped. The accuracy deck's charge tolerance now lets the
+  gate driver's small nodes limit the step (design failure "Timestep too small with the
   extracted gate driver").
 - The stalled transfer half is avoided at the three corners, but not designed out. Below about
   0.7 V on VOUT the VOUT-domain gates cannot switch at tt, and the lost-VOUT detector trips only

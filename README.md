@@ -28,7 +28,7 @@ EN ─► startup ─ENI─► shaper_supply (VDDS)           ▼               
 | shaper_supply | `cells/shaper_supply.spice` | the shaper's switched rail VDDS (header from VDD, pull-down to VSS in power-down, 10 pF), SHEN (the shaper's enable, once VDDS is back), clamps on the shaper's outputs, kit buffers for PCLK and SRUN |
 | gate_driver | `cells/gate_driver.spice` | break-before-make phases from sensed gates; G1 on a boot capacitor stacked on VOUT; level shifters to VOUT; keepers on every stack node |
 | pump_switches | `cells/pump_switches.spice` | M1 to M4, Cfly 100 pF, the pass device MPP (40 fingers) that mirrors the OTA's diode at 1 : 40, 40 pF on VDRV |
-| ota | `cells/ota.spice` | PMOS-input current-mirror OTA with Rz and Cc on its control node, a degenerated transconductor into the diode-connected PMOS on VG, constant-gm reference with start-up, wake-up preset, bias-good flag BIASOK |
+| ota | `cells/ota.spice` | PMOS-input current-mirror OTA with Rz and Cc on its control node, a degenerated transconductor into the diode-connected PMOS on VG, constant-gm reference with start-up, wake-up preset, bias-good flag BIASOK, anti-windup clamp on the integrator |
 | divider | `cells/divider.spice` | six rppd units, VFB = VSENSE / 6 |
 | startup | `cells/startup.spice` | EN filter that feeds every block and the power-on reset, power-on reset (also while VOUT is lost, which restarts the wake-up), RUN = SRUN and BIASOK, VOUT precharge only once VOUT is found below VDD, VOUT discharge, soft start of VREFS, bleeder |
 | top | `cells/enkshapedpump.spice` | wires the blocks, 300 pF output capacitor, the d_cosim shaper, estimated wire loads |
@@ -45,7 +45,7 @@ own, `shaper_supply`, rather than in `startup`, and `pump_switches` takes ENB.
 |---|---|---|---|---|
 | pump_switches | `layout/pump_switches.py` | 443.4 x 306.8 um (136,035 um2) | 29 devices, 9 ports | `doc/layout_pump_switches.rst` |
 | gate_driver | `layout/gate_driver.py` | 7,140.7 um2 | 97 devices, 10 ports | `doc/layout_gate_driver.rst` |
-| ota | `layout/ota.py` | 19,330 um2 | 92 devices, 8 ports | `doc/layout_ota.rst` |
+| ota | `layout/ota.py` | 19,909 um2 | 100 devices, 8 ports | `doc/layout_ota.rst` |
 
 `make gds` writes the GDS to `build/gds/` (never committed), and `make netlists` extracts each block
 with `signoff extract` (capacitance only) and merges Magic's separate fingers back into one device
