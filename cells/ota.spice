@@ -94,8 +94,8 @@ XCC zero VSS cap_cmim w=70u l=70u
 * ANTI-WINDUP CLAMP
 * MAW keeps zero from winding far above its running level while the pump lacks headroom (VDD
 * ramped slowly with EN high). aw_ref copies MG and RS at a quarter scale, fed two reference units
-* and a quarter of MPS, about twice the full-load pass current. MAW is an eighth of MAD, so in
-* regulation it leaks under 15 nA into zero at ss_cold, where aw_ref is nearest the running level.
+* and a quarter of MPS: 0.31 V above the running zero at ff_hot, 32 mV at ss_cold at full load.
+* MAW is an eighth of MAD, so that its leak into zero at ss_cold, about 20 nA, costs 9 mV on VOUT.
 XMAC aw_ref pbias vdd_bias VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMAS aw_ref pbias vdd_bias VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMAG aw_ref aw_ref aw_source VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

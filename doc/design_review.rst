@@ -186,7 +186,8 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
        against 15 uA budgeted.
      - Kept; the extracted run decides. It gave 44.69 % at tt with the first gate driver layout
        and 46.04 % with the second, whose stages sit side by side (design failure "Efficiency
-       lost to the drawn gate driver's wiring").
+       lost to the drawn gate driver's wiring"), and 45.60 % with the OTA's anti-windup clamp
+       (CI run of e49a806).
      - row ``efficiency`` on the extracted core.
    * - F9
      - fatal

@@ -56,8 +56,8 @@ Fix
 
 The accuracy deck sets ``.nodeset v(xdut.xsu.pcg)={vdd}``, the designed power-down state, so
 Newton starts on the right branch. The node is released after the first iterations and the
-converged point is the circuit's own. With it the operating point converges by direct Newton,
-without gmin stepping. The full sample runs through with the options of "Timestep too small with the
+converged point is the circuit's own. In the scratch runs above the operating point then
+converged by direct Newton, without gmin stepping. The full sample runs through with the options of "Timestep too small with the
 extracted gate driver", which are committed with it:
 
 ==================  ==============================  ===========  ===========
@@ -74,3 +74,12 @@ Folder              Deck                            Value (V)    CPU (s)
 Both changed decks also set ``xtrtol=7``. The sample at 100 uA reads 1.815623 V in CI. Only the
 accuracy deck has the nodeset. The other whole-macro decks start from the same power-down state
 and may meet the same failed continuation at another sample or corner.
+
+In the CI run on a clean clone of e49a806 (2026-12-24), with the nodeset and the OTA's anti-windup
+clamp, all 48 accuracy runs gave a value. Their logs show that every run still began with dynamic
+gmin stepping: 43 converged by it, 2 by source stepping, and 3 (ss_cold, 100 uA, samples 6 and 8;
+ss_cold, no load, sample 5) only by ngspice's transient operating point, which the signoff report
+notes as an operating point that may hold a floating or unsettled node. Their values (1.7937,
+1.8026 and 1.8139 V) lie among those of the other samples at the same corner and load. So the
+nodeset removes the failed continuation of sample 7, but it does not make direct Newton converge on
+the macro with the clamp; why was not looked into.

@@ -57,7 +57,7 @@ written by `make pictures`.
 
 ## Results
 
-The figures in the column "Extracted" come from the CI run of 2026-12-24 on a clean clone of commit 8c6a234, with the gate driver placed a second time (`signoff
+The figures in the column "Extracted" come from the CI run of 2026-12-24 on a clean clone of commit e49a806, with the gate driver placed a second time and the OTA's anti-windup clamp (`signoff
 run signoff/enkshapedpump.toml`), in which the three drawn blocks are simulated from their extracted
 netlists (capacitance only, fingers merged) and the other blocks from their schematics. The column
 "Schematic" gives the runs `signoff sim signoff/enkshapedpump.toml BENCH --corner tt,ss_cold,ff_hot` of
@@ -69,16 +69,16 @@ transistors behind its power switch (power-down).
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
-| function_tt: VOUT mean at 100 uA, tt | 1.746 to 1.854 V | 1.8020 V | 1.8020 V | met |
-| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.8007 to 1.8029 V | 1.8003 to 1.8029 V | met |
-| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 2 of 48 runs stopped (ff_hot and ss_cold, no load) | 1.779 to 1.831 V | pending |
-| ripple at 100 uA, spread clock | at most 40 mV | 28.6 mV (ss_cold) | 26.1 mV (ss_cold) | met |
-| efficiency at 100 uA, tt | at least 45 % | 46.04 % | 46.6 % | met |
-| no-load supply current, tt | at most 160 uA | 125.1 uA | 120.7 uA | met |
-| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 3.06 us (ss_cold) | 2.83 us (ss_cold) | met |
-| power-down current | at most 2 uA | 1.50 uA (ff_hot) | 1.51 uA (ff_hot) | met |
-| phase margin, 0 and 100 uA | at least 45 deg | 48.3 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
-| reference start-up | at most 2 us | 1.42 us (ss_cold) | 1.10 us (ss_cold) | met |
+| function_tt: VOUT mean at 100 uA, tt | 1.746 to 1.854 V | 1.8017 V | 1.8020 V | met |
+| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7950 to 1.8028 V | 1.8003 to 1.8029 V | met |
+| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.787 to 1.828 V | 1.779 to 1.831 V | met |
+| ripple at 100 uA, spread clock | at most 40 mV | 27.1 mV (ss_cold) | 26.1 mV (ss_cold) | met |
+| efficiency at 100 uA, tt | at least 45 % | 45.60 % | 46.6 % | met |
+| no-load supply current, tt | at most 160 uA | 128.2 uA | 120.7 uA | met |
+| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 3.19 us (ss_cold) | 2.83 us (ss_cold) | met |
+| power-down current | at most 2 uA | 1.52 uA (ff_hot) | 1.51 uA (ff_hot) | met |
+| phase margin, 0 and 100 uA | at least 45 deg | 48.1 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
+| reference start-up | at most 2 us | 1.55 us (ss_cold) | 1.10 us (ss_cold) | met |
 | tone reduction, model ripple | | not built yet | | pending |
 | shaper bench, reset test, flow slack and routing | | not built yet | | pending |
 
@@ -86,32 +86,37 @@ The project's own rows (design review findings):
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
-| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8009 V | 1.8008 V | met |
-| ct_shortfall (ss_cold) | at most 40 mV | 4.45 mV | 1.82 mV | met |
-| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.55 mV | 6.15 mV | met |
+| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8000 V | 1.8008 V | met |
+| ct_shortfall (ss_cold) | at most 40 mV | 4.53 mV | 1.82 mV | met |
+| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.59 mV | 6.15 mV | met |
 | break_before_make: smallest of the four gaps | at least 1 ns | 2.40 ns (ff_hot) | 1.65 ns (ff_hot) | met |
-| vg_kick | at most 10 mV | 3.81 mV (ss_cold) | 4.93 mV (ss_cold) | met |
-| vout_drift: first to last level hold of the ripple window | at most 2 mV | 1.65 mV (ss_cold) | 0.87 mV (ss_cold) | met |
-| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.086 V, -0.134 V | -0.111 V, -0.169 V | met |
-| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.784 V, 1.811 V | 1.784 V, 1.811 V | met |
-| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.29 % | 0.15 % | met |
+| vg_kick | at most 10 mV | 3.73 mV (ss_cold) | 4.93 mV (ss_cold) | met |
+| vout_drift: first to last level hold of the ripple window | at most 2 mV | 0.71 mV (tt) | 0.87 mV (ss_cold) | met |
+| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.086 V, -0.135 V | -0.111 V, -0.169 V | met |
+| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.778 V, 1.811 V | 1.784 V, 1.811 V | met |
+| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.21 % | 0.15 % | met |
 | shaper_wake_rail: VDDS short of VDD at reset release | at most 5 % | 0.25 % | 0.25 % | met |
 | shaper_wake_edges: first PCLK edges against the RTL | at most 1 ns | 0.81 ns | 0.81 ns | met |
-| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.830 V, 2.967 V, 1.804 to 1.805 V | 1.829 V, 2.981 V, 1.804 V | met |
-| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9835 V (ff_hot) | 1.970 V | pending |
-| ramp_g1_peak | at most 3.2 V | 2.970 V | 2.980 V | met |
-| ramp_final | 1.746 to 1.854 V | 1.802 to 1.803 V | 1.801 to 1.803 V | met |
-| powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.429 V, 1.466 V, 1.466 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
+| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.830 V, 2.967 V, 1.797 to 1.804 V | 1.829 V, 2.981 V, 1.804 V | met |
+| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9446 V (ff_hot) | 1.970 V, without the clamp | met |
+| ramp_g1_peak | at most 3.2 V | 2.964 V | 2.980 V | met |
+| ramp_final | 1.746 to 1.854 V | 1.795 to 1.803 V | 1.801 to 1.803 V | met |
+| powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.439 V, 1.488 V, 1.488 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
 
 With the first gate driver layout the extracted core missed five rows that the schematic meets.
 The gate driver was the cause, through the wiring on its sensing nodes, and with its second
-placement four of them are met (design failure "Rows missed on the extracted core"). The ramp's
-VOUT peak is still 3.5 mV over its limit at ff_hot, and two mismatch runs stop, so ``vout_mean``
-has no figure (design failures "VOUT overshoot after a slow supply ramp" and "Timestep too small
-with the extracted gate driver").
+placement four of them are met (design failure "Rows missed on the extracted core"). The fifth, the
+ramp's VOUT peak, is met since the OTA's anti-windup clamp on its integrator node (design failure
+"VOUT overshoot after a slow supply ramp"). The clamp costs 3.1 uA of supply current and, at
+ss_cold and full load, lowers VOUT by about 9 mV through its leak. The two mismatch runs that
+stopped run through with the accuracy deck's nodeset of the power-down state and its tighter
+charge tolerance (design failures "Second operating point in power-down" and "Timestep too small
+with the extracted gate driver"); three of the 48 reached their operating point only by ngspice's
+transient operating point, which the signoff report notes. The "Schematic" column was not rerun
+with the clamp.
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic and 419 to 651 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
+schematic and 407 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
 94.0 mV and 2.64 us (up) and 84.5 mV and 2.54 us (down) at tt, and 114.0 mV and 3.11 us, 109.2 mV
 and 2.98 us at ss_cold, against a budget of 100 mV and 3 us, which stays on the pending list. The
 crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
@@ -121,11 +126,12 @@ ranges": every row holds there but the lv device rows, which are open already.
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-CI wall time: 4494 s (about 75 minutes) for `bash .ci/run` on a clean clone of commit 8c6a234 with
+CI wall time: 5502 s (about 92 minutes) for `bash .ci/run` on a clean clone of commit e49a806 with
 an empty HOME, on 8 cores, 2026-12-24; its verdict was SIGNOFF OPEN for the macro, with every
-failed item on the pending list, and SIGNOFF PASS for each drawn block. The run before it, with
-the first gate driver layout (commit 4d24c44), took 5198 s. The schematic-only run before it (commit 8d41679) took 3612 s
-while sharing the machine with two to three other ngspice runs.
+failed item on the pending list, and SIGNOFF PASS for each drawn block. For its first 8 minutes
+four other ngspice runs shared the machine. The accuracy runs took 349 CPU s each on average with
+the tighter charge tolerance. The run before it (commit 8c6a234) took 4494 s, and the one with the
+first gate driver layout (commit 4d24c44) 5198 s.
 
 ## Commands
 
