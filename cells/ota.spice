@@ -100,8 +100,10 @@ XMAC aw_ref pbias vdd_bias VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=3
 XMAS aw_ref pbias vdd_bias VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMAG aw_ref aw_ref aw_source VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRAS aw_source VSS VSS rppd w=1u l=360u
-* MAD and MAW each in its own n-well on its source, for the headroom under aw_ref at ss_cold
+* MAD and MAW each in its own n-well on its source, for the headroom under aw_ref at ss_cold.
+* Both 2 um long, so that MAW's drain at VSS changes its current little against MAD's diode.
 XMAD aw_gate aw_gate aw_ref aw_ref sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MAN: half a reference unit, like MSE3; aw_gate stays 0.12 V above VSS at ss_cold
 XMAN aw_gate nbias VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAW VSS aw_gate zero zero sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
