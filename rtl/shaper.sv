@@ -25,7 +25,7 @@ module shaper (
   output logic pclk,
   output logic run
 );
-  localparam logic [14:0] SEED = 15'h0001;
+  localparam logic [14:0] SEED = 15'h0007;  // first round 7 6 5 4 3 2 1 0 15 14 ...: levels 0 to 3 and 12 to 15 fall in the ripple window
 
   logic        clear_n;         // asynchronous clear, power-down or power-on reset
   logic        clk_on;          // bench clock gated by the enable
