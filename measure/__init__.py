@@ -11,5 +11,6 @@ from .wrdata import read_wrdata
 from .edges import edge_offset, edge_times
 from .gaps import Interval, crossings, gap, on_intervals, values_at_crossings
 from .raw import read_raw
+from .recovery import Recovery, low_interval, recovery, recovery_time
 from .runlog import corner_header, cpu_seconds, mos_process
 from .stress import Device, Stress, lv_devices, lv_stress, node_extreme
