@@ -27,9 +27,10 @@ XIB2P ENI ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * about 0.67 V at tt, 0.92 V at ss -40 C, 0.5 V at ff 125 C, so that the flops are reset at a supply
 * where they work, also when VDD ramps slowly with EN high.
 XPE PRV ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 240 k over 360 k, 2 uA at 1.2 V
+* 240 k over 360 k, 2 uA at 1.2 V. The foot's 100 k also gives VD6 = VDD/6 to the lost-output comparator.
 XRP1 PRV PDIV VSS rppd w=0.5u l=461u
-XRP2 PDIV VSS VSS rppd w=0.5u l=692u
+XRP2 PDIV VD6 VSS rppd w=0.5u l=500u
+XRP3 VD6 VSS VSS rppd w=0.5u l=192u
 XPDN PDET PDIV VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * weak pull-up, under 1 uA. It hangs from VDD: switched on with PRV, its channel charge was drawn out
 * of PDET and pulled it to -0.3 V. In power-down it holds PDET at VDD, so PGOOD is low.
@@ -38,32 +39,60 @@ XPG1N PGOOD PDET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XPG1P PGOOD PDET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VOUT LOST
-* VLD rises when VOUT is more than about an hv threshold below VDD: the pump has lost its output
-* (power-down, VDD still ramping, or an overload), and G1, which is stacked on VOUT, can no longer turn
-* M1 on. The reset below then restarts the wake-up: RUN falls, VOUT is precharged to VDD and the OTA
-* returns to its presets, and RUN rises again 8 pump periods after VOUT is back.
-* With VOUT above VDD, as in regulation, MVD is off and the detector draws nothing.
-* MVD: hv, since its gate sits at VOUT and its drain may be at VSS, 1.8 V apart; 4 um so that it
-* beats MVS by far once VOUT is lost, also at ss -40 C. It hangs from PRV, so that it draws nothing
-* in power-down while MVC holds VLD low.
-XMVD VLD VOUT PRV VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* MVS: about 3 uA at tt while VLD is high, none in regulation (VLD then sits at VSS). Its gate is on
-* VDD: gated by ENI, its 3 um2 of gate coupled the enable edge into VLD and set the precharge latch.
-XMVS VLD VDD VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* MVC holds VLD at VSS in power-down, so that VLD reads true from the first instant after ENI rises:
-* left floating, VLD was pulled to -0.84 V through MVD's gate as VOUT was discharged
-XMVC VLD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Two comparators restart the wake-up through the power-on reset whenever VOUT is lost with EN high:
+* below VDD (the pump can no longer bootstrap G1, so VOUT must be precharged first) and well below its
+* target (the loop has lost control). Each is a PMOS pair in weak inversion whose width ratio sets its
+* trip, n UT ln(ratio) at VFB, then a common-source NMOS with a current-source load for a full swing.
+* The tails and loads run from VDD and are gated by ENB, so that neither draws anything in power-down,
+* and in regulation both second stages are off: 0.14 uA a tail at tt. The restart removes the cause
+* of each trip (VOUT precharged, or VREFS taken to VFB in HOLD), which stands in for hysteresis.
+
+* BELOW VDD
+* VB6 against VD6, ratio 2: lost below VDD less 0.12 V (ss -40 C) to 0.16 V (ff 125 C) at VOUT. VB6,
+* not VFB, since in HOLD VFB is tied to VREFS and lags VOUT by 0.5 us: it held the precharge latch 1 us
+* longer than the precharge needed.
+XLT LCS ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLA LCO VB6 LCS LCS sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB LCD VD6 LCS LCS sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XLM LCD LCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLN LCO LCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLZ LCO ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLG LOK LCO VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLL LOK ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* LOK high in power-down: VOUT reads as not lost, so that the precharge latch is never set against ENB
+XLU LOK ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XVD1N VLD LOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XVD1P VLD LOK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XVL1N VLOWB VLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XVL1P VLOWB VLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* POR = not (supply good and VOUT not lost). PGOOD is low whenever ENI is, since PRV is then off, so
-* POR follows the filtered enable without taking ENI itself. PGOOD sits at the foot of the stack:
-* VLOWB falls first at a wake-up, and with VLOWB at the foot PRA was left floating at VSS and kicked
-* 0.2 V below it.
+* BELOW TARGET
+* VFB against VREFD, VREFS delayed by 300 k and 1 pF (0.3 us), about as long as VFB takes to follow
+* VREFS in the loop. Against VREFS itself VFB lagged by up to 58 mV at ss -40 C in the soft start.
+* Ratio 8: lost 54 mV (ss -40 C) to 89 mV (ff 125 C) below VREFD, 0.32 to 0.53 V at VOUT. In HOLD
+* VREFS follows VFB, so TOK is true again.
+XRD VREFS VREFD VSS rppd w=0.5u l=577u
+XCD VREFD VSS cap_cmim w=25.8u l=25.8u
+XTT TCS ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTA TCO VFB TCS TCS sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTB TCD VREFD TCS TCS sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XTM TCD TCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTN TCO TCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTZ TCO ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTG TOK TCO VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTL TOK ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTD TOK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* POR = not (supply good, VOUT not below VDD and not below target). PGOOD is low whenever ENI is,
+* since PRV is then off, so POR follows the filtered enable without taking ENI itself. PGOOD sits at
+* the foot of the stack: VLOWB falls first at a wake-up, and with VLOWB at the foot PRA was left
+* floating at VSS and kicked 0.2 V below it.
 XPR1N POR VLOWB PRA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPR2N PRA PGOOD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPR3N PRA TOK PRB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPR2N PRB PGOOD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPR1P POR VLOWB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPR2P POR PGOOD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPR3P POR TOK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RUN
 * The loop is released once the pump clock has run 8 periods (SRUN) and the OTA's bias is good. SRUN,
@@ -84,7 +113,7 @@ XHL1P HLA RUN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XHL2P HOLD ENB HLA VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PRECHARGE LATCH
-* PRE is set once VOUT is found lost (VLD) and cleared by RUN or power-down, reset first. The precharge
+* PRE is set once VOUT is found below VDD (VLD) and cleared by RUN or power-down, reset first. The precharge
 * therefore runs only from a VOUT below VDD: after a short power-down VOUT is still above VDD, VLD stays
 * low, and the precharge stays off while the shaper restarts. A ratioed latch, set and cleared by single
 * NMOS, so that it has no stack whose inner node could float.
@@ -122,6 +151,10 @@ XPCR2 PCG PRE PCR PNW sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XPCT PCG VDD VOUT PNW sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPCE PCY ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPCV PCG VOUT PCY PNW sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MPC held off from the first instant of power-down, also with VOUT within a threshold of VDD, where
+* XPCT and XPCV are both off: EN falling during the precharge left MPC on with 170 to 215 uA from VDD.
+* hv, since PNW may sit at 1.8 V while ENI is at VSS.
+XPCK PCG ENI PNW PNW sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POWER-DOWN DISCHARGE
 * about 4 kOhm: 300 pF from 1.8 V in a few us
@@ -129,16 +162,20 @@ XMDV VOUT ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMDR VREFS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BLEEDER
-* 360 kOhm, 5 uA at 1.8 V: keeps the pass device out of deep subthreshold at no load
-XRB1 VOUT RBM VSS rppd w=0.5u l=346u
-XRB2 RBM VSS VSS rppd w=0.5u l=346u
+* 360 kOhm, 5 uA at 1.8 V: keeps the pass device out of deep subthreshold at no load. Its 60 k foot
+* gives VB6 = VOUT/6 to the below-VDD comparator.
+XRB1 VOUT VB6 VSS rppd w=0.5u l=577u
+XRB2 VB6 VSS VSS rppd w=0.5u l=115u
 
 * SOFT-START
-* VREF isolated in power-down, so that the reference pin is not loaded then
-XMSR VREF ENI VRS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 100 kOhm and 5 pF, tau = 0.5 us: from VOUT/6 to within 2 % in 1.4 us of the wake-up's 6 us
-XRS VRS VREFS VSS rppd w=0.5u l=192u
-XCS VREFS VSS cap_cmim w=57.7u l=57.7u
+* VREF connected only once RUN is up. Connected in HOLD too, it drove 1 uA through the soft-start path
+* into the divider and lifted VFB by 60 mV, which fell away at RUN and tripped the below-target comparator.
+XMSR VREF RUN VRS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 200 kOhm and 2.5 pF, tau = 0.5 us: from VOUT/6 to within 2 % in 1.4 us of the wake-up's 6 us. In
+* HOLD the divider charges XCS through its 100 k: with 5 pF VREFS was up to 56 mV short at RUN, and
+* VOUT drooped by 74 mV at ss -40 C as the loop first pulled the other way.
+XRS VRS VREFS VSS rppd w=0.5u l=384u
+XCS VREFS VSS cap_cmim w=40.8u l=40.8u
 * VREFS follows VFB during HOLD, so that the loop starts with no error
 XMSF VFB HOLD VREFS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -149,4 +186,10 @@ XWR VREFS VSS cparasitic c=10f
 XWN RUN VSS cparasitic c=30f
 * n-well of MPC and its switches
 XWW PNW VSS cparasitic c=30f
+* taps and outputs of the lost-output comparators
+XWB6 VB6 VSS cparasitic c=10f
+XWD6 VD6 VSS cparasitic c=10f
+XWRD VREFD VSS cparasitic c=5f
+XWLK LOK VSS cparasitic c=5f
+XWTK TOK VSS cparasitic c=5f
 .ends startup

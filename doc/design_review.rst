@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before design work, and a second review of the plan added two cases (S1, S2).
 The first whole circuit was then reviewed from its netlists, testbenches and a whole sign-off run
-(F1 to F8), and the plan it changed was reviewed once more (F9 to F14).
+(F1 to F8), and the plan it changed was reviewed once more (F9 to F14). The circuit with its core
+drawn and extracted was reviewed from its netlists and its findings run in sequences that no
+testbench visited (G1 to G6).
 Each finding has a fix in the design and a testbench or run that shows it. Rows named in the last
 column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet stands in
 ``signoff/pending``. Figures are in the README, each with the run that made it.
@@ -230,3 +232,51 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - A two-flop synchroniser on the gated clock releases the period counter; SHEN holds the
        asynchronous clear until VDDS is back.
      - ``make shaper-check``; ``shaper_wake`` (PCLK's first edges against the RTL's).
+   * - G1
+     - fatal
+     - A lost output with EN high was seen only below VDD less an hv threshold. CLK stopped for 8 us
+       at tt and 100 uA let VOUT fall to 0.68 V with RUN high. Stopped with PCLK low, VOUT overshot
+       to 2.051 V when CLK returned. Stopped with PCLK high, it stayed at 0.681 V for good.
+     - Two comparators in the start-up block pull the power-on reset: VOUT below VDD by 0.12 to
+       0.16 V (VB6 against VD6), which also sets the precharge latch, and VOUT below its target
+       (VFB against VREFS delayed by 0.3 us, trip 54 to 89 mV at VFB). The reset restarts the
+       wake-up, so RUN falls and the OTA returns to its presets, which bounds the integrator's
+       wind-up. VREF drives the soft start only once RUN is up (design failure "Lost-output
+       comparators and the soft start").
+     - ``recovery``: rows ``recovery_clock_low_peak``, ``recovery_clock_high_peak``,
+       ``recovery_overload_peak`` (at most 1.98 V) and the three ``_settle`` rows (within 2 % in
+       8 us), at tt and ss_cold.
+   * - G2
+     - serious
+     - EN falling during the precharge or the hold left PCG undriven, so MPC stayed on in
+       power-down: 167 uA at ss_cold and 215 uA at tt.
+     - The hv keeper XPCK ties PCG to the n-well PNW, the higher of VDD and VOUT, whenever ENI is
+       low. It also removes the second operating point of design failure "Second operating point
+       in power-down".
+     - ``recovery``: rows ``recovery_abort_precharge`` and ``recovery_abort_hold`` at every corner.
+   * - G3
+     - minor
+     - The ripple and drift window always held levels 4 to 11 of the first round.
+     - The shaper's seed is 0007, so the window holds levels 3, 2, 1, 0, 15, 14, 13 and 12, with
+       the extreme levels and the step from 0 to 15.
+     - rows ``ripple`` and ``vout_drift`` at every corner.
+   * - G4
+     - serious
+     - In the slow supply ramp the RTL starts where the bridges switch, not where the shaper's
+       cells would, and the ramp runs at one rate only.
+     - The ramp runs also with the synthesised shaper on the kit's cells, at 20 us and 200 us.
+     - Not built yet: ``ramp_cells`` on the pending list.
+   * - G5
+     - serious
+     - The efficiency margin at tt was 0.6 points with the shaper's power from the unrouted
+       netlist.
+     - The shaper's power from the routed block, and 1.5 points of margin.
+     - Not built yet: ``routed_power`` on the pending list.
+   * - G6
+     - serious
+     - The model's only check against the transistors was its ripple, so a line that the
+       transistors have and the model lacks could overstate the tone reduction.
+     - The model's spectrum is compared with the transistors' over one whole round with both
+       clocks, largest tones within 2 dB.
+     - A make target outside CI with the model; its result in the datasheet. Not built yet while
+       ``model`` is on the pending list.

@@ -1,0 +1,57 @@
+Lost-output comparators and the soft start
+==========================================
+
+The macro restarts its wake-up whenever VOUT is lost with EN high (design failure "Lost output with
+EN high and precharge left on after an aborted wake-up"). Two comparators in the start-up block
+judge it: VOUT below VDD (VB6 against VD6, both a sixth) and VOUT below its target (VFB against
+VREFD, a delayed VREFS). Either one pulls the power-on reset, which resets the shaper, so RUN falls,
+the OTA returns to its presets and VREFS follows VFB again. Three first cuts failed in the wake-up.
+
+The runs below are a scratch wake-up deck (EN up at 0.2 us, 100 uA, the first 6 us of ``wakeup``
+with the comparators' nodes saved), run by ``signoff sim`` on 2026-12-25 with the drawn core
+extracted and the start-up block from its schematic. The deck was not committed.
+
+Below target, tripped at every RUN
+----------------------------------
+
+The first cut compared VFB with VREFS, with a width ratio of 8 (trip 54 mV below VREFS at ss_cold).
+It tripped about 150 ns after every RUN at ss_cold: the wake-up restarted five times in 5 us and
+VOUT was 0.92 V at 6 us. At tt (trip 69 mV) it held, with VREFS 42 mV above VFB at worst.
+
+The cause was the soft-start path. VREF was connected to the soft-start resistor whenever EN was
+high, so during HOLD it drove about 1 uA through VREFS and the HOLD switch into the divider. That
+lifted VFB and VREFS about halfway from VOUT/6 to VREF. At RUN the HOLD switch opened, VFB fell back
+to VOUT/6 at once, and VREFS stood 50 to 60 mV above it before the soft start had begun.
+
+Fix: VREF is connected to the soft-start resistor only once RUN is up, so VREFS equals VFB at RUN.
+This also ends the current that the VREF pin sourced during HOLD.
+
+Below target, tripped by the soft start
+---------------------------------------
+
+With the step gone, VFB still lagged VREFS by up to 58 mV at ss_cold while the loop followed the
+soft start, against a trip of 71 mV with a ratio of 16. The lag is the loop's own, about 0.3 to
+0.4 us at the lowest crossover, so the comparator now takes VREFS through 300 k and 1 pF (VREFD,
+0.3 us), and the ratio is back to 8. VREFD then stood at most 6 mV (tt), 20 mV (ss_cold) and
+6 mV (ff_hot) above VFB in the wake-up, against trips of 69, 54 and 89 mV.
+
+Below VDD, held by the HOLD switch
+----------------------------------
+
+The first cut compared VFB with VD6. In HOLD, VFB is tied to VREFS and its capacitor, which the
+divider charges through its 100 k, so VFB lagged VOUT through the precharge and the comparator kept
+the power-on reset asserted about 1 us longer than the precharge needed (release at 1.80 us at tt,
+against 0.86 us before the change).
+
+Fix: the comparator takes VB6, a sixth of VOUT from a 60 k foot of the bleeder, which HOLD does not
+touch. The reset was then released at 0.64 us at tt and 0.74 us at ss_cold.
+
+VREFS short at RUN
+------------------
+
+With 5 pF on VREFS, charged by the divider's 100 k alone in HOLD, VREFS was still 56 mV (tt) and
+19 mV (ss_cold) short of VOUT/6 at RUN. The loop first pulled VOUT down, by 74 mV at ss_cold to
+0.99 V, 30 mV above the below-VDD trip. Joining VB6 to VREFS in HOLD as well made VB6 lag in turn
+and delayed the reset's release to 1.0 us at tt, so it was dropped. The soft start is now 200 k and
+2.5 pF, with the same 0.5 us time constant and half the time constant in HOLD. VOUT then dipped by
+16 mV at ss_cold after RUN.
