@@ -331,7 +331,7 @@ def bench(run, transistors):
 
     if not transistors:
         # Short record for the rows on the model's own mean
-        time, vout, _, _ = run_model(run, binary, parameters, "model_short", True, RIPPLE_WINDOW[1] * 1e9)
+        time, vout, _, _ = run_model(run, binary, parameters, "model_short", True, RIPPLE_WINDOW[1] * 1e9 + 1000)
         print_figure("model_vout_mean_v", measure.mean(time, vout, *RIPPLE_WINDOW))
         print_figure("model_ripple_mv", 1e3 * measure.peak_to_peak(time, vout, *RIPPLE_WINDOW))
         print_figure("cpu_s", cpu_seconds())
