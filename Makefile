@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/enkshapedpump.toml
 export TMPDIR := /tmp
 
-.PHONY: all build gds netlists pictures test pytest signoff pending load-step crossings clean
+.PHONY: all build gds netlists pictures test pytest signoff pending load-step crossings model-check model-compare clean
 
 all: build
 	signoff sim $(CONFIG) regulation --corner tt
@@ -64,6 +64,19 @@ CROSSING_BENCHES := ota_block ota_start shaper_wake powerdown wakeup
 crossings: build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# The model's own row on a short record, without the transistor regulation (about a minute)
+model-check: build
+	signoff sim $(CONFIG) model --corner tt --at transistors=0 --out build/signoff/model_check
+
+# Recorded run, outside CI: the model against the transistors over one round with either clock, at tt,
+# with the pictures in doc/ (doc/model.rst). The two transistor runs take about 20 CPU minutes each.
+model-compare: build
+	signoff sim -j 2 $(CONFIG) round --corner tt --at fixed=0,1 --out build/signoff/round
+	signoff sim $(CONFIG) model_round --corner tt --out build/signoff/model_round
+	PYTHONPATH=. python3 benches/model_compare.py build/signoff/round/spec/round \
+	  build/signoff/model_round/spec/model_round/tt doc > build/model_compare.log 2>&1; \
+	  status=$$?; cat build/model_compare.log; exit $$status
 
 clean:
 	rm -rf build
