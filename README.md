@@ -79,7 +79,8 @@ transistors behind its power switch (power-down).
 | power-down current | at most 2 uA | 1.52 uA (ff_hot) | 1.51 uA (ff_hot) | met |
 | phase margin, 0 and 100 uA | at least 45 deg | 48.1 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
 | reference start-up | at most 2 us | 1.55 us (ss_cold) | 1.10 us (ss_cold) | met |
-| tone reduction, model ripple | | not built yet | | pending |
+| tone reduction at 100 uA, model, tt (13 rounds) | at least 8 dB (stretch 12 dB) | 10.36 dB | | met, stretch missed |
+| model ripple against the transistors at 100 uA, tt | at most 20 % | 6.84 % (24.23 against 26.01 mV) | | met |
 | shaper bench, reset test, flow slack and routing | | not built yet | | pending |
 
 The project's own rows (design review findings):
@@ -101,6 +102,7 @@ The project's own rows (design review findings):
 | ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9446 V (ff_hot) | 1.970 V, without the clamp | met |
 | ramp_g1_peak | at most 3.2 V | 2.964 V | 2.980 V | met |
 | ramp_final | 1.746 to 1.854 V | 1.795 to 1.803 V | 1.801 to 1.803 V | met |
+| model_vout: the model's VOUT mean at 100 uA, short record, tt | 1.746 to 1.854 V | 1.802 V (model) | | met |
 | powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.439 V, 1.488 V, 1.488 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
 
 With the first gate driver layout the extracted core missed five rows that the schematic meets.
@@ -114,6 +116,12 @@ charge tolerance (design failures "Second operating point in power-down" and "Ti
 with the extracted gate driver"); three of the 48 reached their operating point only by ngspice's
 transient operating point, which the signoff report notes. The "Schematic" column was not rerun
 with the clamp.
+
+The three model rows are not from that CI run. Their figures come from `signoff sim
+signoff/enkshapedpump.toml model --corner tt` of 2026-12-25 (model_vout with `--at transistors=0`),
+a real-number model whose parameters
+the bench takes from runs of the extracted blocks, and whose ripple it compares with its own
+regulation run on the extracted core (note "Real-number model").
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
 schematic and 407 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
@@ -142,6 +150,8 @@ first gate driver layout (commit 4d24c44) 5198 s.
     make gds        # the drawn blocks' GDS, from layout/*.py
     make netlists   # their extracted netlists, fingers merged
     make pictures   # the layout pictures in doc/
+    make model-check    # the model's own row on a short record, about a minute
+    make model-compare  # recorded run: model against transistors over one round with either clock (doc/model.rst)
 
 The project needs the `signoff` command on PATH (and ngspice, Verilator, Icarus, Yosys, OpenSTA,
 KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `$PYTHON_EXE`, a Python with the
@@ -163,5 +173,7 @@ prints.
 - `doc/layout_*.rst`, `doc/layout_*.png`: each drawn block's layout.
 - `benches/crossings.toml`: the crossing corners for `make crossings`, outside CI.
 - `doc/crossings.rst`: the results of `make crossings`.
+- `model/`: the real-number model, run by the command bench `model` (`benches/model_bench.py`, block decks in
+  `benches/model/`); `doc/model.rst` gives its equations, parameters and results.
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
