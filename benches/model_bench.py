@@ -19,7 +19,7 @@ DECKS = ROOT / "benches" / "model"
 MODEL_SOURCES = [ROOT / "model" / "enkshapedpump_model.sv", ROOT / "rtl" / "shaper.sv"]
 
 ILOAD = 100e-6
-PASS_TARGET = 110e-6          # load, divider and bleeder: the balance point of the linearised OTA
+PASS_TARGET = 110e-6          # balance point of the linearised OTA, near the load, divider and bleeder
 IDIODE = PASS_TARGET / 40
 PERIOD = 62.5e-9
 BENCH_CLOCK = 25e-9
@@ -209,7 +209,7 @@ def pump_timing(waves, c_fly):
         raise BenchError(f"pump: the mean output current {i_out:.4g} A is not positive")
 
     def mid(node):
-        values = measure.window.clip(time, waves[node], t0, t1)[1]
+        values = measure.clip(time, waves[node], t0, t1)[1]
         return 0.5 * (np.max(values) + np.min(values))
 
     def delay(rising_clock, node, rising):

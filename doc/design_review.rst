@@ -74,13 +74,15 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - serious
      - Reseeding at every wake-up skews the level histogram of a 400 us record.
      - Each round of 16 levels visits every level once, scrambled by an LFSR word per round.
-     - ``make shaper-check`` checks every round's levels. The model and its tone rows are still
-       to come.
+     - ``make shaper-check`` checks every round's levels. The bench ``model`` runs 13 whole
+       rounds with each clock: rows ``tone_reduction`` and ``tone_reduction_stretch``.
    * - R10
      - minor
      - A level change is a small load step and adds ripple.
      - The ripple window spans eight level holds.
-     - row ``ripple``; ``model_ripple`` is still to come.
+     - row ``ripple``; the model carries the non-overlap delays and the gate driver's charge per
+       period, and its ripple over the same window is held to the transistors': row
+       ``model_ripple``.
    * - R11
      - minor
      - With EN high while VDD ramps the shaper is never reset, and a zero LFSR never spreads.

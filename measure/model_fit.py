@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .common import MeasureError
+from .gaps import crossings
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -120,8 +121,6 @@ def settling_tau(time, values, final, t_a, t_b):
 
 def edge_delays(time, clock, clock_level, signal, signal_level, rising_clock, rising_signal, t0, t1):
     """Mean delay from each clock edge in [t0, t1] to the next edge of signal, in seconds."""
-    from .gaps import crossings
-
     clock_edges = crossings(time, clock, clock_level, rising_clock, t0, t1)
     signal_edges = crossings(time, signal, signal_level, rising_signal, t0, t1)
     if clock_edges.size == 0:

@@ -133,7 +133,7 @@ module enkshapedpump_model;
     if (out == 0 || marks == 0) $fatal(1, "model: cannot write %s", out_file);
 
     // START IN THE RUNNING STATE
-    // Wake-up is not modelled: VOUT starts at its target and every node at its running level.
+    // Wake-up is not modelled, so VOUT starts at its target and every node at its running level.
     vout = vref / divider_ratio;
     vfly = vdd;
     vdrv = vout - vdd;

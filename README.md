@@ -118,10 +118,9 @@ transient operating point, which the signoff report notes. The "Schematic" colum
 with the clamp.
 
 The three model rows are not from that CI run. Their figures come from `signoff sim
-signoff/enkshapedpump.toml model --corner tt` of 2026-12-25 (model_vout with `--at transistors=0`),
-a real-number model whose parameters
-the bench takes from runs of the extracted blocks, and whose ripple it compares with its own
-regulation run on the extracted core (note "Real-number model").
+signoff/enkshapedpump.toml model --corner tt` of 2026-12-25 (model_vout with `--at transistors=0`).
+The bench takes the real-number model's parameters from runs of the extracted blocks, and compares
+the model's ripple with its own regulation run on the extracted core (note "Real-number model").
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
 schematic and 407 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
