@@ -1,8 +1,8 @@
 Real-number model
 =================
 
-The model stands in for the macro wherever a record is too long for the transistors, which is the
-case for the tone rows of the specification: 13 rounds of the shaper, about 416 us, with each clock.
+The model stands in for the macro wherever a record is too long for the transistors, as for the
+tone rows of the specification, which need 13 rounds of the shaper (about 416 us) with each clock.
 It is one SystemVerilog module, ``model/enkshapedpump_model.sv``, built with
 ``verilator --binary --timing``. The shaper inside it is the RTL itself (``rtl/shaper.sv``), so every
 PCLK edge falls where the macro's does. The analog side is a set of node equations stepped every
@@ -50,7 +50,7 @@ Parameters
 ----------
 
 The values are those of the run ``signoff sim signoff/enkshapedpump.toml model --corner tt`` of
-2026-12-25 on the files of commit 8d66413, with the drawn blocks extracted.
+2026-12-25 on commit e346d62, with the drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ Figures of the run named above (model, and the transistor regulation on the extr
      - 6.84 %
      - at most 20 %
    * - cpu_s (all simulations of the bench)
-     - 915 s, of which the transistor regulation took 854 s
+     - 911 s, of which the transistor regulation took 847 s
      -
 
 The spread clock's largest line is at 40 MHz, the bench clock, because every PCLK edge falls on a
@@ -156,8 +156,9 @@ largest tones of each must agree within 2 dB.
 
 The figures come from ``signoff sim signoff/enkshapedpump.toml round --corner tt --at fixed=0,1``
 (extracted core, 1323 and 1264 CPU s) and ``signoff sim signoff/enkshapedpump.toml model_round
---corner tt`` of 2026-12-25, on the files of commit f0a2b45, run step by step with their output in
-a scratch folder. ``benches/model_compare.py`` wrote the pictures.
+--corner tt`` of 2026-12-25, with the deck of commit 8d66413 and the model of commit e346d62. They
+were run step by step with their output in a scratch folder, and ``benches/model_compare.py`` wrote
+the pictures.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +183,9 @@ a scratch folder. ``benches/model_compare.py`` wrote the pictures.
 .. image:: model_vout.png
 
 .. image:: model_spectra.png
+
+Both pictures come from these runs, with the model beside the transistors of the extracted core.
+The VOUT picture shows 1 us from 16.1 us on, and the spectra are those of the table.
 
 The model reads about 1.2 dB less tone reduction than the transistors over this round, mostly
 because its 40 MHz line stands 0.8 dB higher.
