@@ -43,22 +43,27 @@ XPG1P PGOOD PDET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * below VDD (the pump can no longer bootstrap G1, so VOUT must be precharged first) and well below its
 * target (the loop has lost control). Each is a PMOS pair in weak inversion whose width ratio sets its
 * trip, n UT ln(ratio) at VFB, then a common-source NMOS with a current-source load for a full swing.
-* The tails and loads run from VDD and are gated by ENB, so that neither draws anything in power-down,
-* and in regulation both second stages are off: 0.14 uA a tail at tt. The restart removes the cause
+* The tails and loads are long PMOS from VDD with their gates at VSS, each followed by a small switch
+* on ENB, so that neither draws anything in power-down, and in regulation both second stages are
+* off: 0.14 uA a tail at tt. The long channels never switch: gated by ENB themselves, their channel
+* charge kicked LOK and TOK to 1.68 V as EN fell, and switched on their source side, to -0.46 V as
+* EN rose. The restart removes the cause
 * of each trip (VOUT precharged, or VREFS taken to VFB in HOLD), which stands in for hysteresis.
 
 * BELOW VDD
 * VB6 against VD6, ratio 2: lost below VDD less 0.12 V (ss -40 C) to 0.16 V (ff 125 C) at VOUT. VB6,
 * not VFB, since in HOLD VFB is tied to VREFS and lags VOUT by 0.5 us: it held the precharge latch 1 us
 * longer than the precharge needed.
-XLT LCS ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLT LTP VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLE LCS ENB LTP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XLA LCO VB6 LCS LCS sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLB LCD VD6 LCS LCS sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XLM LCD LCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLN LCO LCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLZ LCO ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XLG LOK LCO VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLL LOK ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLL LLP VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLF LOK ENB LLP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * LOK high in power-down: VOUT reads as not lost, so that the precharge latch is never set against ENB
 XLU LOK ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XVD1N VLD LOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -73,14 +78,16 @@ XVL1P VLOWB VLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * VREFS follows VFB, so TOK is true again.
 XRD VREFS VREFD VSS rppd w=0.5u l=577u
 XCD VREFD VSS cap_cmim w=25.8u l=25.8u
-XTT TCS ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT TTP VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTE TCS ENB TTP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTA TCO VFB TCS TCS sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XTB TCD VREFD TCS TCS sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XTM TCD TCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTN TCO TCD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTZ TCO ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTG TOK TCO VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTL TOK ENB VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTL TLP VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTF TOK ENB TLP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTD TOK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * POR = not (supply good, VOUT not below VDD and not below target). PGOOD is low whenever ENI is,

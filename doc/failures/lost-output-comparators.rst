@@ -55,3 +55,15 @@ With 5 pF on VREFS, charged by the divider's 100 k alone in HOLD, VREFS was stil
 and delayed the reset's release to 1.0 us at tt, so it was dropped. The soft start is now 200 k and
 2.5 pF, with the same 0.5 us time constant and half the time constant in HOLD. VOUT then dipped by
 16 mV at ss_cold after RUN.
+
+Comparator outputs kicked past the rails
+----------------------------------------
+
+The first tails and loads were long PMOS (0.15 by 40 um) with their gates on ENB. When EN fell,
+their channel charge went into LOK and TOK, which have only their wire and a few gates, and kicked
+both to 1.68 V at ss_cold, 0.6 V above VDD, where XLU's junction clamped LOK. The wake-up run's lv
+stress read 1.683 V across XLG (drain to source) 128 ns into the 200 ns power-down, against
+1.285 V before the comparators. Switching the long devices on their source side by small PMOS on
+ENB removed that kick (LOK at most 1.087 V at ss_cold), but as EN rose the forming channel drew
+TOK to -0.46 V, which puts 1.54 V across the NAND's gate. The long devices now sit at VDD with
+their gates at VSS and never switch, and the small switch is on their drain side.

@@ -27,7 +27,8 @@ So the stop is numerical, and the designed state is the circuit's state before E
 that PCG floats whenever VOUT sits near VDD in power-down, and only leakage decides where it goes.
 From the circuit we expect that a supply ramp with EN low never gets there, because MDV holds VOUT
 at VSS and PCG follows VDD through XPCV. This was not simulated. A keeper on PCG in power-down would
-remove the second state, and is left to the start-up block's next pass.
+remove the second state, and is left to the start-up block's next pass. (It is now in place:
+see the end of this note.)
 
 Tried
 -----
@@ -83,3 +84,12 @@ notes as an operating point that may hold a floating or unsettled node. Their va
 1.8026 and 1.8139 V) lie among those of the other samples at the same corner and load. So the
 nodeset removes the failed continuation of sample 7, but it does not make direct Newton converge on
 the macro with the clamp; why was not looked into.
+
+Keeper
+------
+
+The start-up block now has the keeper XPCK, an hv PMOS from PCG to the n-well PNW gated by ENI,
+which holds PCG at the higher of VDD and VOUT whenever EN is low (design review finding G2). PCG
+then has a driven path in every power-down state, with MPC off. The scratch operating points of
+the table above were not run again with the keeper. The accuracy deck keeps its nodeset of PCG at
+VDD, which is now the keeper's own level.
