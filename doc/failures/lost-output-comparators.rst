@@ -67,3 +67,15 @@ stress read 1.683 V across XLG (drain to source) 128 ns into the 200 ns power-do
 ENB removed that kick (LOK at most 1.087 V at ss_cold), but as EN rose the forming channel drew
 TOK to -0.46 V, which puts 1.54 V across the NAND's gate. The long devices now sit at VDD with
 their gates at VSS and never switch, and the small switch is on their drain side.
+
+Floating tails in power-down
+----------------------------
+
+With the tail switches open in power-down, the tail nodes LCS and TCS were held only by leakage.
+In the CI run started on a clean clone of 929f23e (2026-12-25, stopped once these were seen), the
+accuracy runs of mismatch sample 7 at ss_cold (no load and 100 uA) found no operating point, and
+the loop run at ff_hot and 100 uA stopped with "timestep too small" at 1.057 us, about 50 ns after
+RUN. Each tail now has an NMOS to VSS on ENB. With them, the operating points of both sample 7 runs
+converged by dynamic gmin stepping, and the loop run passed the point where it had stopped (scratch
+copies of the CI decks; the loop copy was stopped after about 7 CPU minutes, so its figures were
+not taken).

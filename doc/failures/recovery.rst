@@ -130,4 +130,64 @@ clean power-down draws.
 Fix
 ---
 
-The fix follows in the start-up block's redesign.
+The start-up block now judges a lost output by two comparators, which pull the power-on reset and
+so restart the wake-up with EN high (design failure "Lost-output comparators and the soft start"):
+
+- VOUT below VDD by 0.12 to 0.16 V (VB6 against VD6) also sets the precharge latch, so VOUT is
+  precharged to VDD while CLK is still stopped, the shaper's reset takes PCLK low and the pump
+  starts again from the charge half with G1's boot capacitor charged.
+- VOUT below its target (VFB 54 to 89 mV below VREFS delayed by 0.3 us) restarts the wake-up from
+  wherever VOUT is, without the precharge.
+
+The restart takes RUN low, so the OTA returns to its presets and its integrator's wind-up ends with
+the reset. An hv keeper, XPCK, ties PCG to PNW whenever ENI is low, so MPC is off from the first
+instant of power-down.
+
+The same runs on the redesigned block (2026-12-25, extracted core), events 1 to 3 on commit
+eedbcf4 and events 4 and 5 as noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Corner
+     - Lowest VOUT during
+     - Highest VOUT after
+     - Settling
+   * - 1, PCLK low
+     - tt
+     - 1.002 V
+     - 1.812 V
+     - 2.92 us
+   * - 1, PCLK low
+     - ss_cold
+     - 0.904 V
+     - 1.805 V
+     - 3.22 us
+   * - 2, PCLK high
+     - tt
+     - 1.002 V
+     - 1.812 V
+     - 2.92 us
+   * - 2, PCLK high
+     - ss_cold
+     - 0.904 V
+     - 1.805 V
+     - 3.22 us
+   * - 3, 300 uA
+     - tt
+     - 1.613 V
+     - 1.943 V
+     - 2.57 us
+   * - 3, 300 uA
+     - ss_cold
+     - 1.452 V
+     - 1.885 V
+     - 3.19 us
+
+The power-down current after an aborted wake-up was 0.011 uA (tt, event 4) and 0.001 and 0.003 uA
+(ss_cold, events 4 and 5) with a first version of the comparators' switches, and 0.013 uA (tt,
+event 5), 1.43 and 1.49 uA (ff_hot, events 4 and 5) on commit 929f23e. With the clock stopped the
+lowest VOUT is now where the precharge takes over, just below the below-VDD trip. The overload
+does not reach the below-target trip at tt, and its figures are those of the old circuit, inside
+the rows. The CI run that covers every row is named in the README.

@@ -30,7 +30,7 @@ EN ─► startup ─ENI─► shaper_supply (VDDS)           ▼               
 | pump_switches | `cells/pump_switches.spice` | M1 to M4, Cfly 100 pF, the pass device MPP (40 fingers) that mirrors the OTA's diode at 1 : 40, 40 pF on VDRV |
 | ota | `cells/ota.spice` | PMOS-input current-mirror OTA with Rz and Cc on its control node, a degenerated transconductor into the diode-connected PMOS on VG, constant-gm reference with start-up, wake-up preset, bias-good flag BIASOK, anti-windup clamp on the integrator |
 | divider | `cells/divider.spice` | six rppd units, VFB = VSENSE / 6 |
-| startup | `cells/startup.spice` | EN filter that feeds every block and the power-on reset, power-on reset (also while VOUT is lost, which restarts the wake-up), RUN = SRUN and BIASOK, VOUT precharge only once VOUT is found below VDD, VOUT discharge, soft start of VREFS, bleeder |
+| startup | `cells/startup.spice` | EN filter that feeds every block and the power-on reset; power-on reset, also pulled by two lost-output comparators (VOUT below VDD, VOUT below its target), which restart the wake-up; RUN = SRUN and BIASOK; VOUT precharge only once VOUT is found below VDD, with a keeper that holds it off in power-down; VOUT discharge; soft start of VREFS from RUN; bleeder |
 | top | `cells/enkshapedpump.spice` | wires the blocks, 300 pF output capacitor, the d_cosim shaper, estimated wire loads |
 
 Ports: VDD, VSS, VOUT, VSENSE, VREF (0.30 V), CLK (40 MHz), EN, SPREAD. Beyond the architecture's
@@ -38,6 +38,12 @@ plan the top has a VSENSE pin (the divider's top, tied to VOUT in use, split in 
 the injection), the shaper has an output run (8 pump periods after its reset release, so that the
 loop cannot wind up before the pump is clocked), the shaper's power switch sits in a block of its
 own, `shaper_supply`, rather than in `startup`, and `pump_switches` takes ENB.
+
+The shaper's LFSR restarts from its seed at every wake-up, so the first round's order of levels is
+fixed. The seed (0007) was chosen so that the ripple and drift window of `regulation` (8.1 to
+24.1 us, about the first round's steps 4 to 11) holds levels 3, 2, 1, 0, 15, 14, 13 and 12: both extreme
+levels and the largest level step, from 0 to 15 (design review finding G3). With the seed 0001 the
+window held levels 4 to 11 only.
 
 ## Layout
 
