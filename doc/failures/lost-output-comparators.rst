@@ -79,3 +79,11 @@ RUN. Each tail now has an NMOS to VSS on ENB. With them, the operating points of
 converged by dynamic gmin stepping, and the loop run passed the point where it had stopped (scratch
 copies of the CI decks; the loop copy was stopped after about 7 CPU minutes, so its figures were
 not taken).
+
+The next CI run, on a clean clone of cf93158 (2026-12-25, stopped once these were seen), found no
+operating point for two other samples at ss_cold (sample 2 at 100 uA, sample 3 with no load). The
+mirror nodes LCD and TCD, diode-connected with no current in power-down, were still held only by
+their own subthreshold conductance, which is tiny at -40 C. They too have an NMOS to VSS on ENB
+now. With both changes, scratch copies of all 48 accuracy decks (8 samples, 2 loads, 3 corners) and
+of the regulation deck at the three corners, cut to their operating point and 20 ns, all ran; the
+same copies without the mirror pull-downs reproduced the two failures.
