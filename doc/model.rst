@@ -142,6 +142,10 @@ Figures of the run named above (model, and the transistor regulation on the extr
      - 911 s, of which the transistor regulation took 847 s
      -
 
+The CI run of 2026-12-25 on a clean clone of 6ce5ef7, with the start-up block's lost-output
+comparators, gave the same tone reduction (10.36 dB) and a ripple error of 6.87 % (model 24.23 mV,
+transistors 26.02 mV).
+
 The spread clock's largest line is at 40 MHz, the bench clock, because every PCLK edge falls on a
 CLK edge. The stretch row needs that line lowered.
 

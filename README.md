@@ -63,53 +63,59 @@ written by `make pictures`.
 
 ## Results
 
-The figures in the column "Extracted" come from the CI run of 2026-12-24 on a clean clone of commit e49a806, with the gate driver placed a second time and the OTA's anti-windup clamp (`signoff
-run signoff/enkshapedpump.toml`), in which the three drawn blocks are simulated from their extracted
-netlists (capacitance only, fingers merged) and the other blocks from their schematics. The column
-"Schematic" gives the runs `signoff sim signoff/enkshapedpump.toml BENCH --corner tt,ss_cold,ff_hot` of
-each testbench on the same day, before the layout keys were added, with the estimated wire loads
-in the blocks' schematics. Worst of the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C) and ff_hot
-(1.32 V, 125 C) unless a corner is named. The shaper runs as RTL in d_cosim; its supply current is
-added from OpenSTA (operation) and from its synthesised netlist on the kit's standard-cell
-transistors behind its power switch (power-down).
+The figures in the column "Extracted" come from the CI run of 2026-12-25 on a clean clone of commit
+6ce5ef7 (`signoff run signoff/enkshapedpump.toml`), with the start-up block's lost-output
+comparators and precharge keeper. In it the three drawn blocks are simulated from their extracted
+netlists (capacitance only, fingers merged) and the other blocks from their schematics. The model's
+rows come from the same run (bench `model`, the model with its parameters from block runs at tt).
+The column "Schematic" gives the runs `signoff sim signoff/enkshapedpump.toml BENCH --corner
+tt,ss_cold,ff_hot` of each testbench on 2026-12-24, before the layout keys were added and before
+the start-up block's redesign, with the estimated wire loads in the blocks' schematics; it was not
+rerun. Worst of the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C)
+unless a corner is named. The shaper runs as RTL in d_cosim; its supply current is added from
+OpenSTA (operation) and from its synthesised netlist on the kit's standard-cell transistors behind
+its power switch (power-down).
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
-| function_tt: VOUT mean at 100 uA, tt | 1.746 to 1.854 V | 1.8017 V | 1.8020 V | met |
-| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7950 to 1.8028 V | 1.8003 to 1.8029 V | met |
-| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.787 to 1.828 V | 1.779 to 1.831 V | met |
-| ripple at 100 uA, spread clock | at most 40 mV | 27.1 mV (ss_cold) | 26.1 mV (ss_cold) | met |
-| efficiency at 100 uA, tt | at least 45 % | 45.60 % | 46.6 % | met |
-| no-load supply current, tt | at most 160 uA | 128.2 uA | 120.7 uA | met |
-| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 3.19 us (ss_cold) | 2.83 us (ss_cold) | met |
-| power-down current | at most 2 uA | 1.52 uA (ff_hot) | 1.51 uA (ff_hot) | met |
-| phase margin, 0 and 100 uA | at least 45 deg | 48.1 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
+| function_tt: VOUT mean at 100 uA, tt | 1.746 to 1.854 V | 1.8018 V | 1.8020 V | met |
+| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7950 to 1.8021 V | 1.8003 to 1.8029 V | met |
+| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.783 to 1.824 V | 1.779 to 1.831 V | met |
+| ripple at 100 uA, spread clock | at most 40 mV | 28.5 mV (ss_cold) | 26.1 mV (ss_cold) | met |
+| efficiency at 100 uA, tt | at least 45 % | 45.57 % | 46.6 % | met |
+| no-load supply current, tt | at most 160 uA | 128.6 uA | 120.7 uA | met |
+| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 4.19 us (ss_cold) | 2.83 us (ss_cold) | met |
+| power-down current | at most 2 uA | 1.58 uA (ff_hot) | 1.51 uA (ff_hot) | met |
+| phase margin, 0 and 100 uA | at least 45 deg | 45.1 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
 | reference start-up | at most 2 us | 1.55 us (ss_cold) | 1.10 us (ss_cold) | met |
-| tone reduction at 100 uA, model, tt (13 rounds) | at least 8 dB (stretch 12 dB) | 10.36 dB | | met, stretch missed |
-| model ripple against the transistors at 100 uA, tt | at most 20 % | 6.84 % (24.23 against 26.01 mV) | | met |
+| tone reduction at 100 uA, model, tt (13 rounds) | at least 8 dB (stretch 12 dB) | 10.36 dB (model) | | met, stretch missed |
+| model ripple against the transistors at 100 uA, tt | at most 20 % | 6.87 % (model 24.23 mV against 26.02 mV extracted) | | met |
 | shaper bench, reset test, flow slack and routing | | not built yet | | pending |
 
 The project's own rows (design review findings):
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
-| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8000 V | 1.8008 V | met |
-| ct_shortfall (ss_cold) | at most 40 mV | 4.53 mV | 1.82 mV | met |
-| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.59 mV | 6.15 mV | met |
+| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.7999 V | 1.8008 V | met |
+| ct_shortfall (ss_cold) | at most 40 mV | 4.56 mV | 1.82 mV | met |
+| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.67 mV | 6.15 mV | met |
 | break_before_make: smallest of the four gaps | at least 1 ns | 2.40 ns (ff_hot) | 1.65 ns (ff_hot) | met |
-| vg_kick | at most 10 mV | 3.73 mV (ss_cold) | 4.93 mV (ss_cold) | met |
-| vout_drift: first to last level hold of the ripple window | at most 2 mV | 0.71 mV (tt) | 0.87 mV (ss_cold) | met |
-| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.086 V, -0.135 V | -0.111 V, -0.169 V | met |
-| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.778 V, 1.811 V | 1.784 V, 1.811 V | met |
-| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.21 % | 0.15 % | met |
-| shaper_wake_rail: VDDS short of VDD at reset release | at most 5 % | 0.25 % | 0.25 % | met |
-| shaper_wake_edges: first PCLK edges against the RTL | at most 1 ns | 0.81 ns | 0.81 ns | met |
-| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.830 V, 2.967 V, 1.797 to 1.804 V | 1.829 V, 2.981 V, 1.804 V | met |
-| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9446 V (ff_hot) | 1.970 V, without the clamp | met |
+| vg_kick | at most 10 mV | 3.76 mV (ss_cold) | 4.93 mV (ss_cold) | met |
+| vout_drift: first to last level hold of the ripple window | at most 2 mV | 0.47 mV (tt) | 0.87 mV (ss_cold) | met |
+| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.113 V, -0.094 V | -0.111 V, -0.169 V | met |
+| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.778 V, 1.809 V | 1.784 V, 1.811 V | met |
+| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.54 % | 0.15 % | met |
+| shaper_wake_rail: VDDS short of VDD at reset release | at most 5 % | 0.26 % | 0.25 % | met |
+| shaper_wake_edges: first PCLK edges against the RTL | at most 1 ns | 0.82 ns | 0.81 ns | met |
+| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.814 V, 2.954 V, 1.797 to 1.804 V | 1.829 V, 2.981 V, 1.804 V | met |
+| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9374 V (ff_hot) | 1.970 V, without the clamp | met |
 | ramp_g1_peak | at most 3.2 V | 2.964 V | 2.980 V | met |
 | ramp_final | 1.746 to 1.854 V | 1.795 to 1.803 V | 1.801 to 1.803 V | met |
 | model_vout: the model's VOUT mean at 100 uA, short record, tt | 1.746 to 1.854 V | 1.802 V (model) | | met |
-| powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.439 V, 1.488 V, 1.488 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
+| recovery_*_peak: VOUT after CLK stopped 8 us (PCLK low, high) and after 300 uA for 4 us, tt and ss_cold | at most 1.98 V | 1.812 V, 1.812 V, 1.943 V (tt) | | met |
+| recovery_*_settle: to within 2 % after the same events | at most 8 us | 3.22 us, 3.22 us, 3.22 us (ss_cold) | | met |
+| recovery_abort_precharge, recovery_abort_hold: power-down current after EN falls at 0.6 us and 1.2 us, without the shaper's cells | at most 2 uA | 1.43 uA, 1.49 uA (ff_hot) | | met |
+| powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.435 V, 1.488 V, 1.488 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
 
 With the first gate driver layout the extracted core missed five rows that the schematic meets.
 The gate driver was the cause, through the wiring on its sensing nodes, and with its second
@@ -123,10 +129,14 @@ with the extracted gate driver"); three of the 48 reached their operating point 
 transient operating point, which the signoff report notes. The "Schematic" column was not rerun
 with the clamp.
 
-The three model rows are not from that CI run. Their figures come from `signoff sim
-signoff/enkshapedpump.toml model --corner tt` of 2026-12-25 (model_vout with `--at transistors=0`).
-The bench takes the real-number model's parameters from runs of the extracted blocks, and compares
-the model's ripple with its own regulation run on the extracted core (note "Real-number model").
+The model's rows take the real-number model's parameters from runs of the extracted blocks, and
+the bench compares the model's ripple with its own regulation run on the extracted core (note
+"Real-number model"). The lost-output and aborted wake-up rows (design review findings G1 and G2)
+run on the testbench `recovery`; the failing figures of the circuit before the redesign are in
+design failure "Lost output with EN high and precharge left on after an aborted wake-up". The
+redesign slowed the wake-up at ss_cold from 3.19 to 4.19 us, since the soft start now starts from
+VOUT/6 itself (design failure "Lost-output comparators and the soft start"), and the phase margin
+at ff_hot with no load reads 45.1 deg against 48.1 deg before.
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
 schematic and 407 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
@@ -139,12 +149,13 @@ ranges": every row holds there but the lv device rows, which are open already.
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-CI wall time: 5502 s (about 92 minutes) for `bash .ci/run` on a clean clone of commit e49a806 with
-an empty HOME, on 8 cores, 2026-12-24; its verdict was SIGNOFF OPEN for the macro, with every
-failed item on the pending list, and SIGNOFF PASS for each drawn block. For its first 8 minutes
-four other ngspice runs shared the machine. The accuracy runs took 349 CPU s each on average with
-the tighter charge tolerance. The run before it (commit 8c6a234) took 4494 s, and the one with the
-first gate driver layout (commit 4d24c44) 5198 s.
+CI wall time: 4673 s (about 78 minutes) for `bash .ci/run` on a clean clone of commit 6ce5ef7
+with an empty HOME, on 8 cores otherwise idle, 2026-12-25 (550 CPU minutes); its verdict was
+SIGNOFF OPEN for the macro, with every failed item on the pending list, and SIGNOFF PASS for each
+drawn block. That is over the 75 minutes that the work on the recovery testbench and the model was
+to keep to: the new benches `recovery` (12 runs) and `model` added about 5,400 CPU s (4,536 and 867). The run
+before the redesign (commit 2b15608) took 3635 s, and the one of commit e49a806 5502 s with other
+jobs on the machine.
 
 ## Commands
 
