@@ -54,6 +54,11 @@ XPG1P PGOOD PDET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * VB6 against VD6, ratio 2: lost below VDD less 0.12 V (ss -40 C) to 0.16 V (ff 125 C) at VOUT. VB6,
 * not VFB, since in HOLD VFB is tied to VREFS and lags VOUT by 0.5 us: it held the precharge latch 1 us
 * longer than the precharge needed.
+* XLT, XTT, XLL, XTL: 0.15 by 40 um, 0.14 uA at tt with the whole supply across, so that the tails
+* draw 0.28 uA in regulation and the loads only while an output is lost. XLA and XLB, 2 um and 4 um
+* by 1 um, stay in weak inversion at that current, where the width ratio sets the trip. The mirrors
+* are 2 um long for matching. The second stages, 1 um by 0.5 um, sink several times the load's
+* current once their gate passes its threshold.
 XLT LTP VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XLE LCS ENB LTP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * tail and mirror held at VSS in power-down: left to leakage, they stopped the operating point of
