@@ -68,18 +68,18 @@ $(SHAPER_BUILD)/shaper_power.txt: rtl/power.tcl $(SHAPER_BUILD)/shaper_synth.v $
 	cat $@
 
 # SELF-CHECK
-# The testbench runs under Icarus and under Verilator, which also builds the d_cosim model.
-shaper-check:
+# The testbench runs here under Icarus as well. The bench script runs it under Verilator, which also
+# builds the d_cosim model, and the reset test on the RTL and on the netlist.
+shaper-check: $(SHAPER_BUILD)/shaper_synth.v $(SHAPER_BUILD)/sg13g2_functional.v
 	mkdir -p $(SHAPER_BUILD)/check
 	iverilog -g2012 -o $(SHAPER_BUILD)/check/shaper_tb.vvp $(SHAPER_RTL) rtl/tests/shaper_tb.sv
 	vvp -n $(SHAPER_BUILD)/check/shaper_tb.vvp | tee $(SHAPER_BUILD)/check/icarus.log
 	grep -q '^failures = 0$$' $(SHAPER_BUILD)/check/icarus.log
-	verilator --binary --timing -Wno-fatal --top-module shaper_tb -Mdir $(SHAPER_BUILD)/check/obj \
-	  -o shaper_tb $(SHAPER_RTL) rtl/tests/shaper_tb.sv > $(SHAPER_BUILD)/check/verilator_build.log 2>&1 \
-	  || { cat $(SHAPER_BUILD)/check/verilator_build.log; exit 1; }
-	$(SHAPER_BUILD)/check/obj/shaper_tb | tee $(SHAPER_BUILD)/check/verilator.log
-	grep -q '^failures = 0$$' $(SHAPER_BUILD)/check/verilator.log
-	python3 -m pytest -q rtl/tests/test_cells_netlist.py
+	PYTHONPATH=. python3 benches/shaper_bench.py --out $(SHAPER_BUILD)/check/bench > $(SHAPER_BUILD)/check/bench.log 2>&1; \
+	  status=$$?; cat $(SHAPER_BUILD)/check/bench.log; exit $$status
+	grep -q '^failures = 0$$' $(SHAPER_BUILD)/check/bench.log
+	grep -q '^reset_unknowns = 0$$' $(SHAPER_BUILD)/check/bench.log
+	python3 -m pytest -q rtl/tests/test_cells_netlist.py tests/test_shaper_bench.py
 
 # A fragment included first must not take the default goal
 .DEFAULT_GOAL := $(SHAPER_DEFAULT_GOAL)
