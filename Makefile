@@ -65,7 +65,8 @@ crossings: build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
-# The model's own row on a short record, without the transistor regulation (about a minute)
+# The model's own row on a short record, without the transistor regulation (about a minute). The record
+# leaves model_ripple unmeasured, so signoff sim exits non-zero: read the row model_vout.
 model-check: build
 	signoff sim $(CONFIG) model --corner tt --at transistors=0 --out build/signoff/model_check
 

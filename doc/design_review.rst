@@ -255,7 +255,11 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - The hv keeper XPCK ties PCG to the n-well PNW, the higher of VDD and VOUT, whenever ENI is
        low. It also removes the second operating point of design failure "Second operating point
        in power-down".
-     - ``recovery``: rows ``recovery_abort_precharge`` and ``recovery_abort_hold`` at every corner.
+     - ``recovery``: rows ``recovery_abort_precharge`` (EN low at 0.6 us) and
+       ``recovery_abort_hold`` (EN low at 1.2 us) at every corner. PCG is low from ENI's rise to
+       RUN, so the precharge lasts the whole hold. The 0.6 us event falls inside both at every
+       corner, and the 1.2 us event falls inside them at ss_cold and 0.2 to 0.3 us after RUN at tt
+       and ff_hot (RUN at 0.98, 1.61 and 0.93 us in the CI run of commit 6ce5ef7).
    * - G3
      - minor
      - The ripple and drift window always held levels 4 to 11 of the first round.

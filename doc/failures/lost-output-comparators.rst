@@ -87,3 +87,15 @@ their own subthreshold conductance, which is tiny at -40 C. They too have an NMO
 now. With both changes, scratch copies of all 48 accuracy decks (8 samples, 2 loads, 3 corners) and
 of the regulation deck at the three corners, cut to their operating point and 20 ns, all ran; the
 same copies without the mirror pull-downs reproduced the two failures.
+
+Phase margin after the redesign
+-------------------------------
+
+The CI run of commit 6ce5ef7 read a phase margin of 45.13 deg (561 kHz) at ff_hot with no load,
+against 48.1 deg before the redesign. A loop run at ff_hot with no load on a copy of commit 03caac0
+with XCS at 5 pF (57.7 um square) in place of 2.5 pF gave 46.64 deg (545 kHz) on 2026-12-25. So
+about half of the loss comes from VREFS. With the soft-start capacitor halved and its resistor
+doubled, VREFS is held less firmly at the loop's frequencies, and part of VFB's swing reaches it
+through the OTA's input pair. The rest was not traced; the below-target comparator's gate on VFB is
+one candidate. The row is met by 0.13 deg. XCS stays at 2.5 pF, because 5 pF left VREFS short at
+RUN (above).

@@ -77,3 +77,12 @@ threshold references), not solver options.
 
 A side effect of ``chgtol = 1e-12`` is recorded in "Gate driver nodes pulled past the rails": a
 node held only through a device near its threshold drifts by about 0.1 V per ns at ff_hot.
+
+KLU in the configurations
+-------------------------
+
+A wake-up run at tt and 100 uA (copies of ``benches/wakeup.sp`` on commit 03caac0, one with
+``.options klu``, run side by side on 2026-12-25) took 469 CPU s with KLU against 503 s with Sparse,
+with every printed figure equal. The eight accuracy samples at ss_cold with no load then ran with
+KLU in the options, each mean within 32 uV of the CI run of commit 6ce5ef7. The gain is as small as
+the table above says, but it costs nothing, so every configuration now selects KLU.
