@@ -78,5 +78,15 @@ model-compare: build
 	  build/signoff/model_round/spec/model_round/tt doc > build/model_compare.log 2>&1; \
 	  status=$$?; cat build/model_compare.log; exit $$status
 
+# Datasheet curves, outside CI. The pictures doc/datasheet_*.png are drawn from the runs of a signoff
+# output tree and of make load-step, and the script prints the run folders of each.
+DATASHEET_SPEC := build/signoff/enkshapedpump/spec
+LOAD_STEP_SPEC := build/signoff/load_step/spec
+WAKEUP_SPEC := $(DATASHEET_SPEC)
+.PHONY: datasheet-plots
+datasheet-plots:
+	PYTHONPATH=. python3 benches/datasheet_plots.py $(DATASHEET_SPEC) --wakeup $(WAKEUP_SPEC) \
+	  --load-step $(LOAD_STEP_SPEC) --out doc
+
 clean:
 	rm -rf build

@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 import measure
 from benches.figures import print_figure
 
@@ -9,6 +11,7 @@ FINAL = (7e-6, 8e-6)
 GLITCH = (8e-6, 9e-6)
 SHORT_PD_END = 9.2e-6
 SETTLED = 0.5e-6
+RECORD_STEP = 4e-9
 
 run = Path(os.environ["SIGNOFF_DIR"])
 waves = measure.read_raw(run / "wakeup.raw")
@@ -49,6 +52,12 @@ print(f"* worst lv stress: {stress.device} {stress.pair} at {stress.time * 1e6:.
 print_figure("lv_max_v", stress.volts)
 print_figure("cb_min_v", measure.node_extreme(waves, "xdut.xps.cb", 0, end, lowest=True)[0])
 print_figure("g1_max_v", measure.node_extreme(waves, "xdut.g1", 0, end, lowest=False)[0])
+
+# DECIMATED VOUT
+# VOUT on a 4 ns grid in wrdata's layout for the datasheet's curve, since the raw file goes next.
+grid = np.arange(0, end, RECORD_STEP)
+np.savetxt(run / "wakeup_vout.txt", np.column_stack([grid, np.interp(grid, time, vout)]),
+           fmt="%.6e", header="time v(vout)", comments=" ")
 (run / "wakeup.raw").unlink()
 
 print_figure("cpu_s", measure.cpu_seconds(run / "run.log"))
