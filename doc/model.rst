@@ -158,11 +158,11 @@ with each clock (bench ``round``, parameter ``fixed``) and the model over the sa
 ``model_round``), and compares their spectra from 8.1 to 40.1 us, which is one round long. The
 largest tones of each must agree within 2 dB.
 
-The figures come from ``signoff sim signoff/enkshapedpump.toml round --corner tt --at fixed=0,1``
-(extracted core, 1323 and 1264 CPU s) and ``signoff sim signoff/enkshapedpump.toml model_round
---corner tt`` of 2026-12-25, with the deck of commit 8d66413 and the model of commit e346d62. They
-were run step by step with their output in a scratch folder, and ``benches/model_compare.py`` wrote
-the pictures.
+The figures come from ``make model-compare`` of 2026-12-25, run end to end on commit 03caac0 (extracted
+core; the two transistor runs took 1726 and 1652 CPU s with another five jobs on the machine). The
+model's block runs started after the KLU solver option of commit 30d97d1 was in place, and gave the
+parameters of the table above to its digits, but for the OTA's pole (984 Hz against 985 Hz). The same steps, run one by one earlier that day on commit 8d66413 with
+the model of commit e346d62, gave the same tones within 0.05 dB.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +177,11 @@ the pictures.
      - 0.81 dB
    * - fixed 16 MHz
      - -45.96 dBV at 16 MHz
-     - -46.36 dBV at 16 MHz
-     - -0.40 dB
+     - -46.35 dBV at 16 MHz
+     - -0.39 dB
    * - tone reduction
      - 11.62 dB
-     - 10.41 dB
+     - 10.42 dB
      -
 
 .. image:: model_vout.png
