@@ -81,5 +81,19 @@ shaper-check:
 	grep -q '^failures = 0$$' $(SHAPER_BUILD)/check/verilator.log
 	python3 -m pytest -q rtl/tests/test_cells_netlist.py
 
+# PLACED AND ROUTED BLOCK
+# The stock OpenROAD flow, kept in build/flow between runs; the bench shaper_flow runs its own.
+SHAPER_FLOW := build/flow
+SHAPER_FINAL := $(SHAPER_FLOW)/results/ihp-sg13g2/shaper/base
+
+.PHONY: shaper-flow shaper-picture
+
+shaper-flow:
+	flow/flow.sh $(SHAPER_FLOW)
+
+# The picture doc/layout_shaper.png is written by this target
+shaper-picture: shaper-flow
+	$(KLAYOUT_PYTHON) layout/png.py $(SHAPER_FINAL)/6_final.gds doc/layout_shaper.png
+
 # A fragment included first must not take the default goal
 .DEFAULT_GOAL := $(SHAPER_DEFAULT_GOAL)
