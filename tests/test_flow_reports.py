@@ -54,6 +54,8 @@ def test_garbled_timing_report(tmp_path, text, message):
 
 
 # ROUTER AND ANTENNA VIOLATIONS
+# route_drc_13.rpt and route_13.log are the flow's own, with the detailed router stopped after one
+# iteration (DETAILED_ROUTE_END_ITERATION=1); route_clean.log is from a finished route.
 def test_router_violations_of_an_unfinished_route():
     assert reports.router_violations(CASES / "route_drc_13.rpt", CASES / "route_13.log") == 13
 
