@@ -47,7 +47,8 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - Every flop behind a clock gate on the enable, only the period counter at 40 MHz.
      - ``powerdown`` (its post simulates the synthesised shaper on the kit's transistors with CLK
        running, behind its switched supply, in a deck of its own); ``regulation`` prints
-       ``shaper_iop_ua``; row ``powerdown_current``.
+       ``shaper_iop_ua``; row ``powerdown_current``; ``shaper_flow`` prints the routed block's
+       current.
    * - R5
      - serious
      - A floating CB in power-down is pushed to -1.1 V, and M4 then sees 1.7 V.
@@ -76,8 +77,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - serious
      - Reseeding at every wake-up skews the level histogram of a 400 us record.
      - Each round of 16 levels visits every level once, scrambled by an LFSR word per round.
-     - ``make shaper-check`` checks every round's levels. The bench ``model`` runs 13 whole
-       rounds with each clock: rows ``tone_reduction`` and ``tone_reduction_stretch``.
+     - ``shaper_bench`` checks every round's histogram and order against its reference model
+       (row ``shaper_bench``). The bench ``model`` runs 13 whole rounds with each clock: rows
+       ``tone_reduction`` and ``tone_reduction_stretch``.
    * - R10
      - minor
      - A level change is a small load step and adds ripple.
@@ -89,8 +91,10 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - minor
      - With EN high while VDD ramps the shaper is never reset, and a zero LFSR never spreads.
      - Power-on reset into every flop's reset; a zero LFSR reloads the seed.
-     - ``make shaper-check`` (forced zero state, POR while running); ``bias_start`` ramps VDD with
-       EN high: rows ``ramp_final``, ``ramp_vout_peak``, ``ramp_g1_peak``.
+     - ``shaper_bench`` (forced zero state, POR in the middle of a level hold; row
+       ``shaper_bench``) and its Icarus reset test on the RTL and the gate netlist (row
+       ``shaper_reset``); ``bias_start`` ramps VDD with EN high: rows ``ramp_final``,
+       ``ramp_vout_peak``, ``ramp_g1_peak``.
    * - R12
      - minor
      - A 50 ns EN-low pulse reaches the analog side but may be missed by the shaper.
@@ -277,7 +281,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - The efficiency margin at tt was 0.6 points with the shaper's power from the unrouted
        netlist.
      - The shaper's power from the routed block, and 1.5 points of margin.
-     - Not built yet: ``routed_power`` on the pending list.
+     - Bench ``shaper_flow`` prints the routed block's current, 31.8 uA at typical against 27.1 uA
+       from the unrouted netlist. The supply rows still add the unrouted figure, because the
+       margin has not been recovered yet: ``routed_power`` on the pending list.
    * - G6
      - serious
      - The model's only check against the transistors was its ripple, so a line that the

@@ -35,9 +35,11 @@ EN ─► startup ─ENI─► shaper_supply (VDDS)           ▼               
 
 Ports: VDD, VSS, VOUT, VSENSE, VREF (0.30 V), CLK (40 MHz), EN, SPREAD. Beyond the architecture's
 plan the top has a VSENSE pin (the divider's top, tied to VOUT in use, split in the loop bench for
-the injection), the shaper has an output run (8 pump periods after its reset release, so that the
-loop cannot wind up before the pump is clocked), the shaper's power switch sits in a block of its
-own, `shaper_supply`, rather than in `startup`, and `pump_switches` takes ENB.
+the injection), the shaper has an output run (so that the loop cannot wind up before the pump is
+clocked), the shaper's power switch sits in a block of its own, `shaper_supply`, rather than in
+`startup`, and `pump_switches` takes ENB. The run output rises 8 pump periods after the shaper's
+reset release, not 32 as planned, which shortens the wake-up by about 1.5 us; the self-checking
+bench `shaper_bench` holds the RTL to 8.
 
 The shaper's LFSR restarts from its seed at every wake-up, so the first round's order of levels is
 fixed. The seed (0007) was chosen so that the ripple and drift window of `regulation` (8.1 to
@@ -52,6 +54,7 @@ window held levels 4 to 11 only.
 | pump_switches | `layout/pump_switches.py` | 443.4 x 306.8 um (136,035 um2) | 29 devices, 9 ports | `doc/layout_pump_switches.rst` |
 | gate_driver | `layout/gate_driver.py` | 7,140.7 um2 | 97 devices, 10 ports | `doc/layout_gate_driver.rst` |
 | ota | `layout/ota.py` | 19,909 um2 | 100 devices, 8 ports | `doc/layout_ota.rst` |
+| shaper | `flow/` (stock OpenROAD flow) | 121.5 x 121.5 um (14,766 um2) | routed, 0 violations | `doc/layout_shaper.png` |
 
 `make gds` writes the GDS to `build/gds/` (never committed), and `make netlists` extracts each block
 with `signoff extract` (capacitance only) and merges Magic's separate fingers back into one device
@@ -60,6 +63,17 @@ has a configuration of its own, of kind analog (`signoff/BLOCK.toml`): DRC with 
 extraction, and one row on the block alone (`charge_shortfall`, `driver_bbm`, `offset`). In the
 runs `signoff run signoff/BLOCK.toml` of 2026-12-24 all three passed. The pictures in `doc/` are
 written by `make pictures`.
+
+The shaper is placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`flow/flow.sh`,
+`flow/config.mk`, `flow/constraint.sdc`), inside the command bench `shaper_flow`. The bench times
+the routed block with its SPEF at the slow and fast Liberty corners with a 5 % derate, one corner at
+a time, and gives the routed block's current at typical with the gate-level activity of the same
+testbench as the unrouted figure. With its default settings the clock-tree step balanced the gated
+domains with about 40 delay buffers, and the routed block drew 80.7 uA. The tree is therefore built
+without insertion delay or dummy loads, and `flow/post_cts.tcl` removes the buffers on the 40 MHz
+net, which has six sinks beside its clock gate (35.7 uA before, 31.8 uA after); timing still closes
+at both corners. The flow places no metal fill, so the block's density rules are
+left to the chip. `make shaper-picture` writes `doc/layout_shaper.png`.
 
 ## Results
 
@@ -90,7 +104,10 @@ its power switch (power-down).
 | reference start-up | at most 2 us | 1.55 us (ss_cold) | 1.10 us (ss_cold) | met |
 | tone reduction at 100 uA, model, tt (13 rounds) | at least 8 dB (stretch 12 dB) | 10.36 dB (model) | | met, stretch missed |
 | model ripple against the transistors at 100 uA, tt | at most 20 % | 6.87 % (model 24.23 mV against 26.02 mV extracted) | | met |
-| shaper bench, reset test, flow slack and routing | | not built yet | | pending |
+| shaper_bench: failed checks of the self-checking bench (Verilator) | 0 | 0 (RTL) | | met |
+| shaper_reset: unknown outputs after reset (Icarus) | 0 | 0 (RTL and gate netlist) | | met |
+| shaper_setup_slack, shaper_hold_slack: routed shaper, slow and fast, 5 % derate | at least 0 ns | 3.364 ns, 0.116 ns (routed) | | met |
+| shaper_route: router DRC and antenna violations | 0 | 0 (routed) | | met |
 
 The project's own rows (design review findings):
 
@@ -136,12 +153,15 @@ run on the testbench `recovery`; the failing figures of the circuit before the r
 design failure "Lost output with EN high and precharge left on after an aborted wake-up". The
 redesign slowed the wake-up at ss_cold from 3.19 to 4.19 us, since the soft start now starts from
 VOUT/6 itself (design failure "Lost-output comparators and the soft start"), and the phase margin
-at ff_hot with no load reads 45.1 deg against 48.1 deg before.
+at ff_hot with no load reads 45.1 deg against 48.1 deg before. About half of that loss comes from
+the smaller soft-start capacitor on VREFS: with 5 pF in place of 2.5 pF a loop run read 46.6 deg
+(same note).
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic and 407 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`make load-step`, 2026-12-24, schematic) gives
-94.0 mV and 2.64 us (up) and 84.5 mV and 2.54 us (down) at tt, and 114.0 mV and 3.11 us, 109.2 mV
-and 2.98 us at ss_cold, against a budget of 100 mV and 3 us, which stays on the pending list. The
+schematic and 407 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`signoff sim signoff/enkshapedpump.toml load_step --corner tt,ss_cold`
+on commit 03caac0, 2026-12-25, extracted core) gives 96.1 mV and 2.59 us (up) and 87.2 mV and
+2.52 us (down) at tt, and 109.3 mV and 2.89 us, 106.3 mV and 3.13 us at ss_cold, against a budget
+of 100 mV and 3 us, which stays on the pending list. The
 crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
 ranges": every row holds there but the lv device rows, which are open already.
 
@@ -168,6 +188,9 @@ jobs on the machine.
     make pictures   # the layout pictures in doc/
     make model-check    # the model's own row on a short record, about a minute
     make model-compare  # recorded run: model against transistors over one round with either clock (doc/model.rst)
+    make shaper-flow    # the shaper through the stock OpenROAD flow, into build/shaper/flow
+    make shaper-picture # the routed shaper's picture in doc/
+    make datasheet-plots  # the datasheet's curves in doc/, from signoff run folders
 
 The project needs the `signoff` command on PATH (and ngspice, Verilator, Icarus, Yosys, OpenSTA,
 KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `$PYTHON_EXE`, a Python with the
@@ -193,3 +216,9 @@ prints.
   `benches/model/`); `doc/model.rst` gives its equations, parameters and results.
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
+- `flow/`: the shaper's OpenROAD flow (configuration, SDC, OpenSTA scripts, report reader), run by
+  the command bench `shaper_flow` (`benches/shaper_flow.py`).
+- `rtl/tests/`: the shaper's self-checking testbench and its reset test, run by the command bench
+  `shaper_bench` (`benches/shaper_bench.py`) and by `make shaper-check`.
+- `doc/datasheet.rst`: the datasheet; its curves are drawn by `benches/datasheet_plots.py` and
+  `benches/model_compare.py`.
