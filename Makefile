@@ -11,7 +11,8 @@ build: shaper gds netlists
 
 include rtl/shaper.mk
 
-test: build shaper-check pytest signoff pending
+# The shaper's self-check runs inside signoff, as the bench shaper_bench
+test: build pytest signoff pending
 
 # LAYOUT
 # The kit's PCell library writes its code to fixed files under /tmp as it loads, so the scripts run one at a time.

@@ -6,7 +6,7 @@ import numpy as np
 
 import measure
 
-SHAPER_POWER = Path("build/shaper/shaper_power.txt")
+SHAPER_POWER = Path("build/shaper/shaper_power_routed.txt")
 
 
 def print_figure(name, value):
@@ -16,7 +16,7 @@ def print_figure(name, value):
 
 
 def shaper_current_ua(path=SHAPER_POWER):
-    """The shaper's operating current from OpenSTA, which d_cosim cannot draw from the supply."""
+    """The routed shaper's operating current from OpenSTA, which d_cosim cannot draw from the supply."""
     if not path.is_file():
         raise measure.MeasureError(f"{path} is missing: run make shaper first")
     found = re.findall(r"(?m)^shaper_iop_ua\s*=\s*(\S+)\s*$", path.read_text())

@@ -19,7 +19,10 @@ Rsp sps spread 1k
 Xdut vdd 0 vout vout vref clk en spread enkshapedpump
 Vload vout vsink 0
 Xload vsink 0 tb_load iref={iload}
-Xth t1 t2 t3 t4 vdd 0 tb_thresholds
+* The threshold replicas have a supply of their own, so that their net 2 uA is not read as the macro's
+Vdt vdts 0 {vdd}
+Rdt vdts vddt 0.5
+Xth t1 t2 t3 t4 vddt 0 tb_thresholds
 
 .save v(vout) v(vdd) i(vdd) i(vload) v(xdut.vg) v(xdut.pclk) v(xdut.g1) v(xdut.g2) v(xdut.p1) v(xdut.p2b)
 .save v(xdut.xps.ct) v(xdut.xps.cb) v(xdut.xps.vdrv) v(t1) v(t2) v(t3) v(t4)

@@ -29,20 +29,39 @@ def run(name, command, folder, **environment):
         raise BenchError(f"{name} failed with status {status} (see {log}):\n" + "\n".join(tail))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    work = folder / "orfs"
+def flow(work, folder):
+    """The stock flow into work, then the routed netlist's activity and current; returns its products."""
     results = work / "results" / "ihp-sg13g2" / "shaper" / "base"
-    logs = work / "logs" / "ihp-sg13g2" / "shaper" / "base"
-    flow_reports = work / "reports" / "ihp-sg13g2" / "shaper" / "base"
     netlist, spef = results / "6_final.v", results / "6_final.spef"
-
-    # FLOW
-    start = time.monotonic()
     run("flow", ["flow/flow.sh", work], folder)
     for product in (netlist, spef, results / "6_final.def", results / "6_final.gds"):
         if not product.is_file():
             raise BenchError(f"the flow left no {product}")
+
+    # ACTIVITY AND POWER
+    functional = UNROUTED / "sg13g2_functional.v"
+    signature = UNROUTED / "activity_rtl.signature"
+    for needed in (functional, signature):
+        if not needed.is_file():
+            raise BenchError(f"{needed} is missing: run make shaper first")
+    simulation, vcd = folder / "activity_gate.vvp", folder / "shaper_activity.vcd"
+    run("activity_build", ["iverilog", "-g2012", "-o", simulation, KIT_CELLS / "verilog" / "sg13g2_udp.v", functional,
+                           netlist, "rtl/tests/shaper_activity_tb.sv"], folder)
+    run("activity_gate", ["vvp", "-n", simulation, f"+vcd={vcd}"], folder)
+    reports.check_activity(folder / "activity_gate.log", signature)
+    power = folder / "power.txt"
+    run("power", ["sta", "-no_splash", "-exit", "flow/power.tcl"], folder, NETLIST=netlist, SPEF=spef, VCD=vcd, OUT=power)
+    return results, netlist, spef, reports.routed_current_ua(power)
+
+
+def bench():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    work = folder / "orfs"
+    logs = work / "logs" / "ihp-sg13g2" / "shaper" / "base"
+    flow_reports = work / "reports" / "ihp-sg13g2" / "shaper" / "base"
+
+    start = time.monotonic()
+    results, netlist, spef, current = flow(work, folder)
     wall = time.monotonic() - start
 
     # TIMING
@@ -59,29 +78,34 @@ def main():
     violations = (reports.router_violations(flow_reports / "5_route_drc.rpt", route_log)
                   + reports.antenna_violations(flow_reports / "drt_antennas.log", route_log))
 
-    # ACTIVITY AND POWER
-    functional = UNROUTED / "sg13g2_functional.v"
-    signature = UNROUTED / "activity_rtl.signature"
-    for needed in (functional, signature):
-        if not needed.is_file():
-            raise BenchError(f"{needed} is missing: run make shaper first")
-    simulation, vcd = folder / "activity_gate.vvp", folder / "shaper_activity.vcd"
-    run("activity_build", ["iverilog", "-g2012", "-o", simulation, KIT_CELLS / "verilog" / "sg13g2_udp.v", functional,
-                           netlist, "rtl/tests/shaper_activity_tb.sv"], folder)
-    run("activity_gate", ["vvp", "-n", simulation, f"+vcd={vcd}"], folder)
-    reports.check_activity(folder / "activity_gate.log", signature)
-    power = folder / "power.txt"
-    run("power", ["sta", "-no_splash", "-exit", "flow/power.tcl"], folder, NETLIST=netlist, SPEF=spef, VCD=vcd, OUT=power)
-
     print_figure("setup_slack_ns", setup)
     print_figure("hold_slack_ns", hold)
     print_figure("violations", violations)
     print_figure("area_um2", reports.die_area_um2(results / "6_final.def"))
-    print_figure("iop_routed_ua", reports.routed_current_ua(power))
+    print_figure("iop_routed_ua", current)
     print_figure("iop_unrouted_ua", shaper_current_ua(UNROUTED / "shaper_power.txt"))
     print_figure("flow_wall_s", wall)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print_figure("cpu_s", usage.ru_utime + usage.ru_stime)
+
+
+def build(work, out):
+    """make build: the routed block's current for the supply rows, in the unrouted figure's format."""
+    work = work.resolve()
+    folder = work / "power"
+    folder.mkdir(parents=True, exist_ok=True)
+    current = flow(work, folder)[3]
+    out.write_text(f"shaper_iop_ua = {current:.3f}\n")
+    print(f"shaper_iop_ua = {current:.3f} (routed)")
+
+
+def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--build":
+        build(Path(sys.argv[2]), Path(sys.argv[3]))
+    elif len(sys.argv) == 1:
+        bench()
+    else:
+        raise BenchError("usage: shaper_flow.py [--build WORK OUT]")
 
 
 if __name__ == "__main__":

@@ -4,13 +4,14 @@ SHAPER_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SHAPER_LIB := $(SHAPER_CELLS)/lib/sg13g2_stdcell
 SHAPER_RTL := rtl/shaper.sv
 
-.PHONY: shaper shaper-check shaper-cosim shaper-synth shaper-power
+.PHONY: shaper shaper-check shaper-cosim shaper-synth shaper-power shaper-power-routed
 
-shaper: shaper-cosim shaper-synth $(SHAPER_BUILD)/shaper_cells.spice shaper-power
+shaper: shaper-cosim shaper-synth $(SHAPER_BUILD)/shaper_cells.spice shaper-power shaper-power-routed
 
 shaper-cosim: $(SHAPER_BUILD)/shaper_cosim.so
 shaper-synth: $(SHAPER_BUILD)/shaper_synth.v $(SHAPER_BUILD)/shaper_synth.json
 shaper-power: $(SHAPER_BUILD)/shaper_power.txt
+shaper-power-routed: $(SHAPER_BUILD)/shaper_power_routed.txt
 
 # D_COSIM MODEL
 # vlnggen names its library after a .v source only, so these .sv sources leave a file called .so.
@@ -90,6 +91,12 @@ SHAPER_FINAL := $(SHAPER_FLOW)/results/ihp-sg13g2/shaper/base
 
 shaper-flow:
 	flow/flow.sh $(SHAPER_FLOW)
+
+# The supply rows take the shaper's operating current from the routed block (its SPEF and the same
+# activity as the unrouted figure), which routing raises by about a sixth.
+$(SHAPER_BUILD)/shaper_power_routed.txt: $(SHAPER_RTL) $(wildcard flow/*) benches/shaper_flow.py $(SHAPER_BUILD)/shaper_activity.vcd
+	rm -f $@
+	PYTHONPATH=. python3 benches/shaper_flow.py --build $(SHAPER_FLOW) $@
 
 # The picture doc/layout_shaper.png is written by this target
 shaper-picture: shaper-flow

@@ -87,8 +87,11 @@ tt,ss_cold,ff_hot` of each testbench on 2026-12-24, before the layout keys were 
 the start-up block's redesign, with the estimated wire loads in the blocks' schematics; it was not
 rerun. Worst of the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C)
 unless a corner is named. The shaper runs as RTL in d_cosim; its supply current is added from
-OpenSTA (operation) and from its synthesised netlist on the kit's standard-cell transistors behind
-its power switch (power-down).
+OpenSTA on its routed block with the routed parasitics (operation, 31.8 uA at typical, against
+27.1 uA for the unrouted netlist) and from its synthesised netlist on the kit's standard-cell
+transistors behind its power switch (power-down). The testbench's threshold replicas, which had
+added 2.0 uA to the supply current, now have a supply of their own (design failure "Testbench
+replicas on the macro's supply").
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
@@ -180,7 +183,7 @@ jobs on the machine.
 ## Commands
 
     make          # builds the shaper, runs the regulation testbench at tt and prints its figures
-    make test     # what CI runs: build, shaper self-check, pytest, signoff run on each configuration, pending list
+    make test     # what CI runs: build, pytest, signoff run on each configuration, pending list
     make load-step  # recorded run: the load stepped 0 to 100 uA and back at tt and ss_cold
     make crossings  # recorded run: block testbenches at the crossings of the ranges (doc/crossings.rst)
     make gds        # the drawn blocks' GDS, from layout/*.py
@@ -188,13 +191,14 @@ jobs on the machine.
     make pictures   # the layout pictures in doc/
     make model-check    # the model's own row on a short record, about a minute
     make model-compare  # recorded run: model against transistors over one round with either clock (doc/model.rst)
-    make shaper-flow    # the shaper through the stock OpenROAD flow, into build/shaper/flow
+    make shaper-check   # the shaper's bench alone (it also runs in signoff as shaper_bench)
+    make shaper-flow    # the shaper through the stock OpenROAD flow, into build/flow
     make shaper-picture # the routed shaper's picture in doc/
     make datasheet-plots  # the datasheet's curves in doc/, from signoff run folders
 
 The project needs the `signoff` command on PATH (and ngspice, Verilator, Icarus, Yosys, OpenSTA,
-KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `$PYTHON_EXE`, a Python with the
-klayout module). `signoff run signoff/enkshapedpump.toml` judges every row of
+OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2 kit under
+`$PDK_ROOT` and `$PYTHON_EXE`, a Python with the klayout module). `signoff run signoff/enkshapedpump.toml` judges every row of
 the specification's limits and of the project's own rows; only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
 prints.
