@@ -79,6 +79,17 @@ model-compare: build
 	  build/signoff/model_round/spec/model_round/tt doc > build/model_compare.log 2>&1; \
 	  status=$$?; cat build/model_compare.log; exit $$status
 
+# Recorded run, outside CI: each block's current from VDD and VOUT at tt, no load and 100 uA
+# (doc/supply_table.rst). The probed copy of the top is written first, since the deck includes it.
+SUPPLY_OUT := build/signoff/supply_table
+.PHONY: supply-table
+supply-table: build
+	PYTHONPATH=. python3 benches/supply_probe.py cells/enkshapedpump.spice build/supply_table/enkshapedpump_probed.spice
+	run="on $$(date -u +%F) from commit $$(git rev-parse --short HEAD)"; \
+	  git diff --quiet HEAD -- . ':(exclude)doc/supply_table.rst' || run="$$run with local changes"; \
+	  signoff sim $(CONFIG) supply_table --corner tt --at iload=0,1e-4 --out $(SUPPLY_OUT) -j 2 && \
+	  PYTHONPATH=. python3 benches/supply_table_post.py --table $(SUPPLY_OUT)/spec doc/supply_table.rst --run "$$run"
+
 # Datasheet curves, outside CI. The pictures doc/datasheet_*.png are drawn from the runs of a signoff
 # output tree and of make load-step, and the script prints the run folders of each.
 DATASHEET_SPEC := build/signoff/enkshapedpump/spec
