@@ -177,14 +177,15 @@ def grid(header, rows):
 def averaging(runs, loads):
     """A note on the trapezoidal means of pulsed currents, with Cout's charge as the check."""
     window = WINDOW[1] - WINDOW[0]
-    cases = [f"{figures['cout_vout_ua']:.2f} uA at {load_label(amps)}, while VOUT changed by "
-             f"{figures['vout_change_mv']:.2f} mV, which is {COUT * figures['vout_change_mv'] * 1e-3 / window * 1e6:.2f} uA "
-             f"on {COUT * 1e12:.0f} pF"
+    cases = [f"With {load_label(amps)}, Cout's row reads {figures['cout_vout_ua']:.2f} uA, while VOUT changed by "
+             f"{figures['vout_change_mv']:.2f} mV over the window, which on {COUT * 1e12:.0f} pF is a mean of "
+             f"{COUT * figures['vout_change_mv'] * 1e-3 / window * 1e6:.2f} uA."
              for figures, amps in zip(runs, loads)]
-    return ("Every figure is the trapezoidal mean of the sampled current, as in regulation, so the rows and the sums "
-            "agree point by point. For a pulsed current this mean differs from the charge that the simulator moved. "
-            f"Cout's row reads {' and '.join(cases)}. The pulsed rows (pump_switches, gate_driver, Cout) can be off "
-            "by errors of that order.")
+    return " ".join([
+        "Every figure is the trapezoidal mean of the sampled current, as in regulation, so the rows and the sums "
+        "agree point by point. For a pulsed current this mean differs from the charge that the simulator moved.",
+        *cases,
+        "The pulsed rows (pump_switches, gate_driver, Cout) can be off by errors of that order."])
 
 
 def document(runs, loads, shaper_ua, routed_ua, source, command, run):

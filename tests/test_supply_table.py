@@ -199,8 +199,10 @@ def test_table_known_answer(tmp_path):
     assert rows["Sum of the blocks"] == ["341.50", "10.60", "683.00", "21.20"]
     assert rows["VDD source and the shaper (regulation's iin_ua)"] == ["370.64", "", "741.27", ""]
     assert "27.136 uA" in text and "routed figure is not given" in text
-    assert "changed by -3.00 mV, which is -0.06 uA on 300 pF" in text
-    assert "changed by -6.00 mV, which is -0.11 uA on 300 pF" in text
+    assert ("With no load, Cout's row reads 0.00 uA, while VOUT changed by -3.00 mV over the window, which on 300 pF "
+            "is a mean of -0.06 uA.") in text
+    assert "With 100 uA, Cout's row reads 0.01 uA, while VOUT changed by -6.00 mV" in text
+    assert "is a mean of -0.11 uA." in text
     assert text.splitlines()[-1] == ("The runs were made on 2026-12-25 from commit 0000000 at corner tt (1.2 V, 25 C), "
                                      "with ota, pump_switches extracted and the other blocks schematic.")
 
