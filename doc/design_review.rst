@@ -40,7 +40,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - serious
      - The supply budget left out plate and junction charges and the bleeder.
      - Budget kept item by item. The shaper's OpenSTA current is added to the analog current.
-     - rows ``noload_current`` and ``efficiency``. The per-block supply table is still to come.
+     - rows ``noload_current`` and ``efficiency``; ``make supply-table`` (outside CI) measures
+       each block's current from VDD and VOUT, in the note "Supply current by block" and the
+       datasheet.
    * - R4
      - fatal
      - Free-running flops in power-down drew 1.7 uA, and 36 flops at 40 MHz drew 40 uA.

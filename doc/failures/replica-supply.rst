@@ -1,0 +1,46 @@
+Testbench replicas on the macro's supply
+========================================
+
+Seen in the first run of ``make supply-table`` (commit 8679025, 2026-12-25, tt, extracted core).
+The blocks' currents from VDD added up to 99.50 uA with no load and 306.07 uA at 100 uA, while the
+VDD source of the testbench delivered 101.47 and 308.04 uA, the figures that ``regulation`` printed
+as ``analog_iin_ua`` in the CI run of commit 6ce5ef7.
+
+Cause
+-----
+
+The threshold replicas of ``regulation`` (``tb_thresholds``, which give the four switches' device
+thresholds for the break-before-make gaps) sat on the same VDD node as the macro. Their NMOS
+replica's 3.08 uA source is drawn from VDD, and 1.11 uA of the hv replica's current flows back into
+it, so the macro's input current read 1.97 uA high. The efficiency at tt read 0.27 points low and
+the no-load current 1.97 uA high.
+
+Fix
+---
+
+The replicas have a supply of their own in ``benches/regulation.sp``, from the same source value
+through the same 0.5 Ohm. They sit about 0.17 mV above the macro's VDD at 100 uA, which is nothing
+against their thresholds. The same change took the shaper's current from its routed block (31.81 uA
+against 27.14 uA unrouted, design review finding G5).
+
+``signoff sim signoff/enkshapedpump.toml regulation --corner tt`` on 2026-12-25 with both changes
+(commit 5473b7f, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - ``analog_iin_ua``
+     - ``iin_ua``
+     - Efficiency
+   * - 0
+     - 99.50 uA (101.47 before)
+     - 131.31 uA (128.61 before)
+     -
+   * - 100 uA
+     - 306.07 uA (308.04 before)
+     - 337.88 uA (335.18 before)
+     - 45.20 % (45.57 % before)
+
+The analog currents now equal the supply table's sums. VOUT's mean (1.80181 V) and ripple
+(26.02 mV) at 100 uA are unchanged, and the drift of the hold means moved by 0.6 uV.

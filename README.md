@@ -195,6 +195,7 @@ jobs on the machine.
     make shaper-flow    # the shaper through the stock OpenROAD flow, into build/flow
     make shaper-picture # the routed shaper's picture in doc/
     make datasheet-plots  # the datasheet's curves in doc/, from signoff run folders
+    make supply-table   # recorded run: each block's supply current at tt (doc/supply_table.rst)
 
 The project needs the `signoff` command on PATH (and ngspice, Verilator, Icarus, Yosys, OpenSTA,
 OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2 kit under
@@ -226,3 +227,5 @@ prints.
   `shaper_bench` (`benches/shaper_bench.py`) and by `make shaper-check`.
 - `doc/datasheet.rst`: the datasheet; its curves are drawn by `benches/datasheet_plots.py` and
   `benches/model_compare.py`.
+- `doc/supply_table.rst`: each block's supply current, written by `make supply-table`
+  (`benches/supply_table.sp`, with the probed top from `benches/supply_probe.py`).
