@@ -122,11 +122,11 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
      - model, 13 rounds, tt
    * - Efficiency at 100 uA, 1.2 V
      - at least 45 %
-     - 45.57 % (tt)
+     - 45.20 % (tt)
      - extracted core
    * - Supply current with no load
      - at most 160 uA
-     - 128.6 uA (tt)
+     - 131.3 uA (tt)
      - extracted core
    * - Wake-up from EN to within 2 % at 100 uA
      - at most 8 us
@@ -142,7 +142,7 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
      - extracted core
    * - Loop crossover
      - (budget 300 to 800 kHz)
-     - 386 to 647 kHz
+     - 383 to 647 kHz
      - extracted core
    * - Reference start-up after EN and after a slow VDD ramp
      - at most 2 us
@@ -284,13 +284,12 @@ Area
 Curves
 ------
 
-Wake-up at tt with 100 uA (``signoff sim signoff/enkshapedpump.toml wakeup --corner tt --at
-iload=1e-4`` on commit 03caac0, extracted core):
+Wake-up at tt with 100 uA (bench ``wakeup``, CI run of commit 8631b53, extracted core):
 
 .. image:: datasheet_wakeup.png
 
 Loop gain at tt with no load and 100 uA, from the multi-tone injection of bench ``loop`` (CI run of
-commit 6ce5ef7, extracted core):
+commit 8631b53, extracted core):
 
 .. image:: datasheet_loop.png
 
@@ -300,7 +299,7 @@ signoff/enkshapedpump.toml load_step --corner tt,ss_cold`` on commit 03caac0, ex
 .. image:: datasheet_load_step.png
 
 Recovery from a lost output with EN high: CLK stopped for 8 us with PCLK low or high, and 300 uA for
-4 us, at tt and ss_cold (bench ``recovery``, CI run of commit 6ce5ef7, extracted core):
+4 us, at tt and ss_cold (bench ``recovery``, CI run of commit 8631b53, extracted core):
 
 .. image:: datasheet_recovery.png
 
@@ -318,8 +317,8 @@ Limitations
   power-down, against 1.32 V, mostly as switching gates overshoot their rails through their own
   gate-drain capacitance.
 - The load step misses its budget at ss_cold (109.3 mV, 3.13 us).
-- The efficiency at tt is 0.57 points above its limit with the shaper's unrouted power. The routed
-  shaper draws 31.8 uA against 27.1 uA, which would take about 0.6 points.
+- The efficiency at tt is 45.20 %, 0.20 points above its limit, where the plan keeps 1.5 points of
+  margin. The routed shaper alone draws 31.8 uA.
 - The slow supply ramp with EN high has run with the shaper as RTL only, not on the kit's cells.
 
 Each is on the project's pending list with its figures.

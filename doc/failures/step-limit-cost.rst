@@ -86,3 +86,10 @@ A wake-up run at tt and 100 uA (copies of ``benches/wakeup.sp`` on commit 03caac
 with every printed figure equal. The eight accuracy samples at ss_cold with no load then ran with
 KLU in the options, each mean within 32 uV of the CI run of commit 6ce5ef7. The gain is as small as
 the table above says, but it costs nothing, so every configuration now selects KLU.
+
+The CI run of commit 8631b53 (2026-12-25) then took 38,159 CPU s in its testbenches against 32,588 s
+for the same decks in the CI run of commit 6ce5ef7, with the same time points in each run (the
+accuracy runs' record lengths agree within 0.05 %). A check right after it, on the idle machine,
+ran eight copies of one accuracy deck cut to 3.1 us at once, four with KLU and four with Sparse:
+123 to 127 CPU s with KLU, 132 to 135 s with Sparse. So KLU stays, and the machine itself ran
+about 17 % slower during that CI run.

@@ -78,8 +78,9 @@ left to the chip. `make shaper-picture` writes `doc/layout_shaper.png`.
 ## Results
 
 The figures in the column "Extracted" come from the CI run of 2026-12-25 on a clean clone of commit
-6ce5ef7 (`signoff run signoff/enkshapedpump.toml`), with the start-up block's lost-output
-comparators and precharge keeper. In it the three drawn blocks are simulated from their extracted
+8631b53 (`signoff run signoff/enkshapedpump.toml`), with the start-up block's lost-output
+comparators and precharge keeper, the shaper's routed current in the supply rows and the
+testbench's threshold replicas on their own supply. In it the three drawn blocks are simulated from their extracted
 netlists (capacitance only, fingers merged) and the other blocks from their schematics. The model's
 rows come from the same run (bench `model`, the model with its parameters from block runs at tt).
 The column "Schematic" gives the runs `signoff sim signoff/enkshapedpump.toml BENCH --corner
@@ -99,8 +100,8 @@ replicas on the macro's supply").
 | function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7950 to 1.8021 V | 1.8003 to 1.8029 V | met |
 | vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.783 to 1.824 V | 1.779 to 1.831 V | met |
 | ripple at 100 uA, spread clock | at most 40 mV | 28.5 mV (ss_cold) | 26.1 mV (ss_cold) | met |
-| efficiency at 100 uA, tt | at least 45 % | 45.57 % | 46.6 % | met |
-| no-load supply current, tt | at most 160 uA | 128.6 uA | 120.7 uA | met |
+| efficiency at 100 uA, tt | at least 45 % | 45.20 % (45.57 % with the unrouted shaper, 6ce5ef7) | 46.6 % | met |
+| no-load supply current, tt | at most 160 uA | 131.3 uA | 120.7 uA | met |
 | wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 4.19 us (ss_cold) | 2.83 us (ss_cold) | met |
 | power-down current | at most 2 uA | 1.58 uA (ff_hot) | 1.51 uA (ff_hot) | met |
 | phase margin, 0 and 100 uA | at least 45 deg | 45.1 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
@@ -161,7 +162,8 @@ the smaller soft-start capacitor on VREFS: with 5 pF in place of 2.5 pF a loop r
 (same note).
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic and 407 to 654 kHz on the extracted core, inside the architecture's 300 to 800 kHz. The load-step run (`signoff sim signoff/enkshapedpump.toml load_step --corner tt,ss_cold`
+schematic and 383 to 647 kHz on the extracted core (CI run of 8631b53), inside the architecture's
+300 to 800 kHz. The load-step run (`signoff sim signoff/enkshapedpump.toml load_step --corner tt,ss_cold`
 on commit 03caac0, 2026-12-25, extracted core) gives 96.1 mV and 2.59 us (up) and 87.2 mV and
 2.52 us (down) at tt, and 109.3 mV and 2.89 us, 106.3 mV and 3.13 us at ss_cold, against a budget
 of 100 mV and 3 us, which stays on the pending list. The
@@ -172,13 +174,16 @@ ranges": every row holds there but the lv device rows, which are open already.
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-CI wall time: 4673 s (about 78 minutes) for `bash .ci/run` on a clean clone of commit 6ce5ef7
-with an empty HOME, on 8 cores otherwise idle, 2026-12-25 (550 CPU minutes); its verdict was
-SIGNOFF OPEN for the macro, with every failed item on the pending list, and SIGNOFF PASS for each
-drawn block. That is over the 75 minutes that the work on the recovery testbench and the model was
-to keep to: the new benches `recovery` (12 runs) and `model` added about 5,400 CPU s (4,536 and 867). The run
-before the redesign (commit 2b15608) took 3635 s, and the one of commit e49a806 5502 s with other
-jobs on the machine.
+CI wall time: 5610 s (about 94 minutes) for `bash .ci/run` on a clean clone of commit 8631b53
+with an empty HOME, on 8 cores otherwise idle, 2026-12-25 (644 CPU minutes); its verdict was
+SIGNOFF OPEN for the macro, with every failed item on the pending list, the four planted faults
+caught, and SIGNOFF PASS for each drawn block. That is over the 75 minutes that the project keeps
+to. The testbenches took 38,159 CPU s against 32,588 s for the same decks in the run of commit
+6ce5ef7 (4673 s), with the same time points, and a check on the idle machine right after the run
+found the KLU solver, new in this run, 6.5 % faster than Sparse (design failure "Cost of the 200 ps
+step limit"): the machine ran slower. The shaper's new benches add about 140 CPU s, and `make
+build` about 100 s for the flow. The run of commit 2b15608, before the recovery testbench and the
+model, took 3635 s.
 
 ## Commands
 
