@@ -3,7 +3,7 @@ Efficiency margin: first trials
 
 With the shaper's routed current in the supply rows, the efficiency at tt is 45.20 % against the
 limit of 45 % (CI run of commit 8631b53), where the plan keeps at least 1.5 points of margin (design
-review finding G5). To reach 46.5 % the macro must draw about 10.5 uA less at 100 uA. The supply
+review finding G5). To reach 46.5 % the macro must draw about 9.4 uA less at 100 uA. The supply
 table by block (note "Supply current by block") shows where the current goes: the startup block's
 bleeder takes 5.1 uA and the divider 2.5 uA from VOUT, and each uA taken from VOUT costs about 2 uA
 at VDD.

@@ -232,5 +232,6 @@ prints.
   `shaper_bench` (`benches/shaper_bench.py`) and by `make shaper-check`.
 - `doc/datasheet.rst`: the datasheet; its curves are drawn by `benches/datasheet_plots.py` and
   `benches/model_compare.py`.
+- `doc/efficiency_margin.rst`: the first trials towards the efficiency margin.
 - `doc/supply_table.rst`: each block's supply current, written by `make supply-table`
   (`benches/supply_table.sp`, with the probed top from `benches/supply_probe.py`).
