@@ -51,8 +51,8 @@ The divider's higher resistance moves the VFB pole down and costs 5 deg, which f
 margin row, so it is out. The longer bleeder gains 0.71 points and leaves the margin where it was,
 but alone it does not reach 46.5 %. With the power-on reset's divider also made twice as long the
 gain is 0.85 points, but that run read 44.73 deg, under the row's 45 deg. The reset's divider does
-not sit in the loop, so the 0.33 deg between these two runs is about the spread of the
-multi-tone measurement, and any change leaves the no-load margin at ff_hot within that spread of
-its limit. The wake-up at ss_cold with both startup changes read 4.21 us (4.19 us before). The remaining 0.6 points have to come from the clamp's leak, the
+not sit in the loop, so the 0.33 deg between these two runs most likely comes from the spread of
+the multi-tone measurement rather than from the loop. Either way the no-load margin at ff_hot sits
+within that spread of its limit, so the efficiency work needs the loop's next design pass too. The wake-up at ss_cold with both startup changes read 4.21 us (4.19 us before). The remaining 0.6 points have to come from the clamp's leak, the
 gate driver's 19.7 uA from VOUT or the shaper's clock power, and each change needs the loop at every
 corner and load.
