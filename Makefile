@@ -43,12 +43,32 @@ pictures: gds
 pytest:
 	python3 -m pytest -q tests rtl/tests
 
-# Every configuration whole; a FAIL stops the run, OPEN is printed with its pending rows.
+# Every configuration whole; a FAIL fails the target, OPEN is printed with its pending rows. The drawn
+# blocks' configurations run one after another beside the macro's, whose runs fill the cores for hours,
+# and their log is printed after the macro's. Every 10 minutes a progress line gives the number of the
+# macro's run logs with a finished analysis (bias_start's runs hold two analyses, and count from the
+# first) and the ngspice processes running, so that a run stopped from outside still shows how far it
+# got; it judges nothing.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(SIGNOFF_CONFIGS))
+MACRO_RUNS := build/signoff/$(basename $(notdir $(CONFIG)))/spec
 signoff:
-	@for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
+	@mkdir -p build
+	@( for config in $(BLOCK_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
-	done
+	done ) > build/signoff_blocks.log 2>&1 & blocks=$$!; \
+	( start=$$(date +%s); while sleep 600 </dev/null >/dev/null 2>&1; do \
+		finished=$$(grep -l 'Total analysis time' $(MACRO_RUNS)/*/*/run.log 2>/dev/null | wc -l); \
+		running=$$(grep -lx ngspice /proc/[0-9]*/comm 2>/dev/null | wc -l); \
+		echo "progress: $$(( ($$(date +%s) - start) / 60 )) min, $$finished macro runs finished, $$running ngspice running, load $$(cut -d' ' -f1-3 /proc/loadavg)"; \
+	done ) & progress=$$!; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run $(CONFIG); macro=$$?; \
+	kill $$progress; \
+	wait $$blocks; status=$$?; \
+	cat build/signoff_blocks.log; \
+	echo "== exit status: $(CONFIG) $$macro, drawn blocks $$status"; \
+	[ $$macro -eq 0 ] && [ $$status -eq 0 ]
 
 pending:
 	@echo "== signoff/pending"

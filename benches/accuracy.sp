@@ -1,4 +1,4 @@
-accuracy: mean output voltage over one level hold from 5 us after EN, one mismatch sample a run
+accuracy: mean output voltage over 1 us from 5 us after EN, one mismatch sample a run
 .include cells/enkshapedpump.spice
 .include benches/tb_parts.spice
 .param iload=100u
@@ -33,10 +33,14 @@ Xload vout 0 tb_load iref={iload}
 
 .control
 * Steps of at most 200 ps: longer ones across a switching chain stopped the run (design failure "Timestep too small in long runs").
-* The window, one level hold of 2 us, opens 5 us after EN, two loop time constants after the
-* slowest wake-up (ss_cold), when the tail is a few mV.
-tran 2n 7.1u 0 200p
-meas tran vout_mean_v avg v(vout) from=5.1u to=7.1u
+* The window opens 5 us after EN, two loop time constants after the slowest wake-up (ss_cold). It
+* still holds the wake-up's tail, a few mV above the final value (about 8 mV at ss_cold), which the
+* figure carries (design failure "Slow tail in the accuracy window"). It is 1 us long, about 16 pump
+* periods, so a part period left over at its end moves the mean by at most half the ripple over 16,
+* under 1 mV at the 28 mV of the CI runs. Against the 2 us window it replaces it reads up to 6 mV
+* higher (CI runs of 3344ce4 and 5edf4e7) and saves about 14 % of each of the 48 runs' CPU time.
+tran 2n 6.1u 0 200p
+meas tran vout_mean_v avg v(vout) from=5.1u to=6.1u
 rusage time
 .endc
 .end

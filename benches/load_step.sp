@@ -21,13 +21,12 @@ Vload vout vsink 0
 Xload vsink 0 step_load
 
 * STEPPED LOAD
-* tb_load's mirror, with its reference current stepped. The 1 nA floor keeps the mirror's gate from
+* tb_load's mirror, with its reference current stepped. The 1 nA floor keeps the mirror's gates from
 * floating at no load.
 .subckt step_load OUT VSS
 Vsup sup VSS 3.3
-Iref sup gate pwl(0 1n {trise} 1n {trise+tedge} 100u {tfall} 100u {tfall+tedge} 1n)
-XM1 gate gate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XM2 OUT gate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+Iref sup in pwl(0 1n {trise} 1n {trise+tedge} 100u {tfall} 100u {tfall+tedge} 1n)
+Xm OUT in VSS tb_mirror
 .ends step_load
 
 .save v(vout) i(vload)

@@ -28,10 +28,11 @@ Vsp sps 0 {vdd}
 Rsp sps spread 1k
 
 * CLOCK GATE
-* CLK is held low from the first falling edge after tstop at which PCLK is in the wanted state (low for
+* CLK is held low from the first falling edge after tstop after which PCLK is in the wanted state (low for
 * event 1, high for event 2), and released at the falling edge 320 periods later, so that it stops and
-* returns with whole pulses. The 8 us delay is shortened by half a period so that the release flop
-* sees it at that edge.
+* returns with whole pulses. The shaper moves PCLK on CLK's falling edges too, so the stop flop samples
+* PCLK 2 ns after the edge, once PCLK has settled, while CLK is still low. The 8 us delay is shortened
+* by half a period so that the release flop sees it at that edge.
 Vrequest request 0 pwl(0 0 {tstop} 0 {tstop+1n} {vdd})
 Vwant want 0 {event==2 ? 0 : vdd}
 Bpclk pclkcopy 0 v=v(xdut.pclk)
@@ -40,7 +41,8 @@ Ainvert clk_d clkn_d gate_inverter
 Amatch [pclk_d want_d] match_d gate_xor
 Astart [request_d match_d] start_d gate_and
 Ahold [start_d stopped_d] hold_d gate_or
-Astop hold_d clkn_d NULL NULL stopped_d NULL gate_flop
+Asettle clkn_d clks_d gate_settle
+Astop hold_d clks_d NULL NULL stopped_d NULL gate_flop
 Adelay stopped_d late_d gate_wait
 Arelease late_d clkn_d NULL NULL released_d NULL gate_flop
 Arun [stopped_d ~released_d] run_d gate_nand
@@ -53,6 +55,7 @@ Aon [run_d] [clkon] gate_dac
 .model gate_nand d_nand rise_delay=100p fall_delay=100p
 .model gate_flop d_dff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=100p fall_delay=100p ic=0
 .model gate_wait d_buffer rise_delay=7.9875u fall_delay=100p
+.model gate_settle d_buffer rise_delay=2n fall_delay=2n
 .model gate_dac dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=200p t_fall=200p
 
 * MACRO AND LOAD
@@ -65,9 +68,8 @@ Xover vsink 0 overload
 * tb_load's mirror, with its reference stepped from 1 nA to 200 uA and back in 10 ns
 .subckt overload OUT VSS
 Vsup sup VSS 3.3
-Iref sup gate pwl(0 1n {tover} 1n {tover+10n} 200u {tover+4u} 200u {tover+4u+10n} 1n)
-XM1 gate gate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XM2 OUT gate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+Iref sup in pwl(0 1n {tover} 1n {tover+10n} 200u {tover+4u} 200u {tover+4u+10n} 1n)
+Xm OUT in VSS tb_mirror
 .ends overload
 
 .save v(vout) v(xdut.pclk) v(clkon) i(vdd) i(vload) v(xdut.run) v(xdut.por) v(xdut.vg) v(xdut.vrefs)

@@ -21,11 +21,12 @@ Xdut vdd 0 vout vout vref clk en spread enkshapedpump_probed
 Vload vout vsink 0
 Xload vsink 0 tb_load iref={iload}
 
-* The threshold references stay as in regulation, whose iin_ua includes their current, on an ammeter of their own.
-Vth vdd vdd_th 0
-Xth t1 t2 t3 t4 vdd_th 0 tb_thresholds
+* The threshold replicas have a supply of their own, as in regulation, so that the VDD source carries the macro alone
+Vdt vdts 0 {vdd}
+Rdt vdts vddt 0.5
+Xth t1 t2 t3 t4 vddt 0 tb_thresholds
 
-.save v(vout) v(vdd) i(vdd) i(vload) i(vth)
+.save v(vout) v(vdd) i(vdd) i(vload)
 
 .control
 set filetype=binary

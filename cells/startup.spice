@@ -180,10 +180,12 @@ XMDV VOUT ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMDR VREFS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BLEEDER
-* 360 kOhm, 5 uA at 1.8 V: keeps the pass device out of deep subthreshold at no load. Its 60 k foot
-* gives VB6 = VOUT/6 to the below-VDD comparator.
-XRB1 VOUT VB6 VSS rppd w=0.5u l=577u
-XRB2 VB6 VSS VSS rppd w=0.5u l=115u
+* 720 kOhm, 2.5 uA at 1.8 V: keeps the pass device out of deep subthreshold at no load. Each uA here
+* costs about 2 uA at VDD: at 360 kOhm the efficiency at tt and 100 uA was 44.9 %, at 720 kOhm 45.6 %,
+* with the phase margin at ff_hot and no load 45.1 deg either way. Its 120 k foot gives VB6 = VOUT/6
+* to the below-VDD comparator.
+XRB1 VOUT VB6 VSS rppd w=0.5u l=1154u
+XRB2 VB6 VSS VSS rppd w=0.5u l=230u
 
 * SOFT-START
 * VREF connected only once RUN is up. Connected in HOLD too, it drove 1 uA through the soft-start path

@@ -102,35 +102,35 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
      - Source
    * - VOUT mean at 100 uA, tt
      - 1.746 to 1.854 V
-     - 1.8018 V
+     - 1.8019 V
      - extracted core
    * - VOUT mean at 100 uA, every corner
      - 1.746 to 1.854 V
-     - 1.7950 to 1.8021 V
+     - 1.7959 to 1.8022 V
      - extracted core
-   * - VOUT mean with mismatch (3 sigma of 8 samples), 0 and 100 uA
+   * - VOUT mean with mismatch (3 sigma of 8 samples), 0 and 100 uA, 5.1 to 6.1 us after EN
      - 1.746 to 1.854 V
-     - 1.783 to 1.824 V
+     - 1.785 to 1.831 V
      - extracted core
    * - Ripple at 100 uA, spread clock
      - at most 40 mV
-     - 28.5 mV (ss_cold)
+     - 28.2 mV (ss_cold)
      - extracted core
-   * - Largest output tone, fixed clock less spread clock, 1 to 50 MHz, 100 kHz RBW, 100 uA
+   * - Largest output tone, fixed clock less spread clock, 1 to 50 MHz, 100 kHz RBW, 100 uA, power average (Welch, Hann segments of 100 kHz noise bandwidth, 50 % overlap)
      - at least 8 dB (stretch 12 dB)
-     - 10.36 dB
+     - 10.35 dB
      - model, 13 rounds, tt
    * - Efficiency at 100 uA, 1.2 V
      - at least 45 %
-     - 45.20 % (tt)
+     - 45.62 % (tt)
      - extracted core
    * - Supply current with no load
      - at most 160 uA
-     - 131.3 uA (tt)
+     - 126.1 uA (tt)
      - extracted core
    * - Wake-up from EN to within 2 % at 100 uA
      - at most 8 us
-     - 4.19 us (ss_cold)
+     - 4.01 us (ss_cold)
      - extracted core
    * - Supply current in power-down
      - at most 2 uA
@@ -142,7 +142,7 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
      - extracted core
    * - Loop crossover
      - (budget 300 to 800 kHz)
-     - 383 to 647 kHz
+     - 401 to 646 kHz
      - extracted core
    * - Reference start-up after EN and after a slow VDD ramp
      - at most 2 us
@@ -162,8 +162,8 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
      - extracted core; missed, on the pending list
    * - Load step 0 to 100 uA and back in 10 ns: excursion, settling to 1 %
      - (budget 100 mV, 3 us)
-     - 109.3 mV, 3.13 us (ss_cold)
-     - extracted core, ``make load-step``
+     - 108.6 mV, 2.97 us (ss_cold)
+     - extracted core, ``make load-step`` on commit a762ad8, 2026-12-26
 
 The rows of the project's own configuration (break-before-make, the EN filter, the start-up
 sequences, the supply ramp, the shaper's wake-up) are listed in the README with their figures.
@@ -174,8 +174,8 @@ Model against transistors
 The tone rows need 13 rounds of the shaper (about 416 us), which is too long for the transistors,
 so they run on the real-number model, whose parameters come from block runs at the same corner
 (note "Real-number model"). Over one round with either clock (``make model-compare``) the model's
-largest tones agree with the transistors' within 0.81 dB, and the transistors read 11.62 dB of tone
-reduction over that round against the model's 10.42 dB. The model's ripple is within 6.9 % of the
+largest tones agree with the transistors' within 0.95 dB, and the transistors read 11.64 dB of tone
+reduction over that round against the model's 10.39 dB (runs of 2026-12-26). The model's ripple is within 6.3 % of the
 transistors' at tt.
 
 .. image:: model_spectra.png
@@ -184,10 +184,11 @@ Supply current by block
 -----------------------
 
 The table gives the mean current that each block draws over the regulation window (8.1 to 24.1 us
-after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit 8679025 on
-2026-12-25, extracted core). Each block's supply pins sit behind 0 V ammeters in a copy of the top
+after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit fa5c05c on
+2026-12-26, extracted core). Each block's supply pins sit behind 0 V ammeters in a copy of the top
 written from its netlist at run time. The current drawn from VOUT costs about twice as much at VDD,
-since the pump delivers it (note "Supply current by block").
+since the pump delivers it (note "Supply current by block"). The sums, 126.10 uA with no load and
+329.21 uA at 100 uA, agree with regulation's 126.10 uA and 329.20 uA (CI run of commit 3344ce4).
 
 .. list-table::
    :header-rows: 1
@@ -200,13 +201,13 @@ since the pump delivers it (note "Supply current by block").
      - VOUT, 100 uA
    * - startup
      - 5.02
-     - 5.13
+     - 2.57
      - 5.01
-     - 5.13
+     - 2.56
    * - ota
-     - 14.92
+     - 14.86
      -
-     - 17.64
+     - 17.52
      -
    * - divider
      -
@@ -215,14 +216,14 @@ since the pump delivers it (note "Supply current by block").
      - 2.54
    * - gate_driver
      - 13.73
-     - 19.71
+     - 19.72
      - 13.66
      - 19.66
    * - pump_switches
-     - 64.73
-     - delivers 28.00
-     - 268.66
-     - delivers 129.41
+     - 59.59
+     - delivers 25.44
+     - 260.11
+     - delivers 125.17
    * - shaper_supply
      - 1.10
      -
@@ -234,9 +235,9 @@ since the pump delivers it (note "Supply current by block").
      - 31.81
      -
    * - Whole macro (sum)
-     - 131.31
+     - 126.10
      -
-     - 337.88
+     - 329.21
      -
 
 The shaper's RTL draws nothing in d_cosim, so its row is OpenSTA's figure for the routed block with
@@ -269,7 +270,7 @@ Area
      - 199,988
      - the capacitor alone, 447.2 um square
    * - startup
-     - 4,333
+     - 4,679
      - devices only, not drawn
    * - divider
      - 3,680
@@ -284,22 +285,27 @@ Area
 Curves
 ------
 
-Wake-up at tt with 100 uA (bench ``wakeup``, CI run of commit 8631b53, extracted core):
+Wake-up at tt with 100 uA (bench ``wakeup``, CI run of commit 5edf4e7, extracted core):
 
 .. image:: datasheet_wakeup.png
 
 Loop gain at tt with no load and 100 uA, from the multi-tone injection of bench ``loop`` (CI run of
-commit 8631b53, extracted core):
+commit 5edf4e7, extracted core):
 
 .. image:: datasheet_loop.png
 
 Load step from 0 to 100 uA and back in 10 ns at tt and ss_cold (``signoff sim
-signoff/enkshapedpump.toml load_step --corner tt,ss_cold`` on commit 03caac0, extracted core):
+signoff/enkshapedpump.toml load_step --corner tt,ss_cold`` on commit a762ad8, 2026-12-26, extracted
+core):
 
 .. image:: datasheet_load_step.png
 
 Recovery from a lost output with EN high: CLK stopped for 8 us with PCLK low or high, and 300 uA for
-4 us, at tt and ss_cold (bench ``recovery``, CI run of commit 8631b53, extracted core):
+4 us, at tt and ss_cold (bench ``recovery``, extracted core; the two CLK stops from ``signoff sim
+signoff/enkshapedpump.toml recovery --corner tt,ss_cold --at event=1,2`` on a copy of commit a762ad8
+with the clock gate of review finding H3, 2026-12-26, the overload from the CI run of commit 5edf4e7).
+With PCLK high the macro's lost-output reset takes PCLK low within the stop, so both stops recover
+alike:
 
 .. image:: datasheet_recovery.png
 
@@ -316,9 +322,11 @@ Limitations
 - At VDD = 1.32 V the lv devices see up to 1.435 V in power-down and 1.488 V in the wake-up's short
   power-down, against 1.32 V, mostly as switching gates overshoot their rails through their own
   gate-drain capacitance.
-- The load step misses its budget at ss_cold (109.3 mV, 3.13 us).
-- The efficiency at tt is 45.20 %, 0.20 points above its limit, where the plan keeps 1.5 points of
+- The load step misses its excursion budget at ss_cold (108.6 mV against 100 mV).
+- The efficiency at tt is 45.62 %, 0.62 points above its limit, where the plan keeps 1.5 points of
   margin. The routed shaper alone draws 31.8 uA.
 - The slow supply ramp with EN high has run with the shaper as RTL only, not on the kit's cells.
+- The tone figures are power averages. With a max-hold trace of the same bandwidth the spread
+  clock's largest tone reads higher, and the reduction misses 8 dB.
 
 Each is on the project's pending list with its figures.

@@ -5,7 +5,7 @@ The plan was reviewed before design work, and a second review of the plan added 
 The first whole circuit was then reviewed from its netlists, testbenches and a whole sign-off run
 (F1 to F8), and the plan it changed was reviewed once more (F9 to F14). The circuit with its core
 drawn and extracted was reviewed from its netlists and its findings run in sequences that no
-testbench visited (G1 to G6).
+testbench visited (G1 to G6). Finds made later, in runs and reads after that review, follow (H1 on).
 Each finding has a fix in the design and a testbench or run that shows it. Rows named in the last
 column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet stands in
 ``signoff/pending``. Figures are in the README, each with the run that made it.
@@ -187,7 +187,10 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - serious
      - CI took 49 minutes on 8 cores before any extraction.
      - Shorter settling (F4), shorter accuracy, regulation and loop windows. No cheaper cure for
-       the 200 ps step limit was found (design failure "Cost of the 200 ps step limit").
+       the 200 ps step limit was found (design failure "Cost of the 200 ps step limit"). The own
+       rows stand longest run first and the accuracy window is 1 us (design failure "CI past its
+       two hours"); at the speed of the CI run of 5edf4e7 the lock's runs alone still take about 2.6
+       hours on this machine.
      - CI wall time in the README; every testbench prints ``cpu_s``. Still above 30 minutes, so
        ``ci_time`` stays on the pending list.
    * - F8
@@ -284,13 +287,30 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
        netlist.
      - The shaper's power from the routed block, and 1.5 points of margin.
      - Bench ``shaper_flow`` prints the routed block's current, 31.8 uA at typical against 27.1 uA
-       from the unrouted netlist. The supply rows still add the unrouted figure, because the
-       margin has not been recovered yet: ``routed_power`` on the pending list.
+       from the unrouted netlist, and the supply rows add it. The efficiency at tt is 0.62 points
+       above its limit (note "Efficiency margin"): ``routed_power`` on the pending list.
    * - G6
      - serious
      - The model's only check against the transistors was its ripple, so a line that the
        transistors have and the model lacks could overstate the tone reduction.
      - The model's spectrum is compared with the transistors' over one whole round with both
        clocks, largest tones within 2 dB.
-     - ``make model-compare``, outside CI, run end to end on 2026-12-25: largest tones within
-       0.81 dB (spread) and 0.39 dB (fixed), in the note "Real-number model" and the datasheet.
+     - ``make model-compare``, outside CI, run end to end on 2026-12-26: largest tones within
+       0.95 dB (spread) and 0.30 dB (fixed), in the note "Real-number model" and the datasheet.
+   * - H1
+     - minor
+     - Documents named only the 100 kHz RBW; a max-hold trace reads under 8 dB of reduction.
+     - Datasheet and model note name the Welch power average; max-hold is a datasheet limitation.
+     - Documents only; no max-hold bench.
+   * - H2
+     - serious
+     - The testbench load sank 101.7 uA, so efficiency read 45.20 %; at 100 uA it was 44.91 %.
+     - Cascode load; bleeder twice as long: 45.62 %.
+     - Rows ``load_current``, ``load_current_ss_hot`` and ``efficiency``.
+   * - H3
+     - serious
+     - Recovery's event 2 stopped CLK with PCLK low, as event 1 did: its gate sampled PCLK before the
+       edge moved it, so G1's case with PCLK high was never run.
+     - The gate samples PCLK 2 ns after CLK's falling edge. PCLK now starts the stop high; the
+       macro's reset takes it low.
+     - Rows ``recovery_clock_low_state``, ``recovery_clock_high_state`` and the recovery rows.

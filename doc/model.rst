@@ -49,8 +49,8 @@ power-down, mismatch and noise are not modelled.
 Parameters
 ----------
 
-The values are those of the run ``signoff sim signoff/enkshapedpump.toml model --corner tt`` of
-2026-12-25 on commit e346d62, with the drawn blocks extracted.
+The values are those of the bench ``model`` at tt in the CI run of commit 3344ce4 (2026-12-26), with
+the drawn blocks extracted and the start-up block's bleeder twice as long as in the first runs.
 
 .. list-table::
    :header-rows: 1
@@ -68,14 +68,14 @@ The values are those of the run ``signoff sim signoff/enkshapedpump.toml model -
      - 0.16667, 709 kOhm
    * - Rsu
      - startup running from a held VOUT of 1.8 V (bleeder and detectors)
-     - 352 kOhm
+     - 703 kOhm
    * - Vb, Gp
      - ota into the pump's MPP with M3 and M4 on, VFB swept: VFB and the slope of the pass current
        at 110 uA
      - 300.32 mV, 1.013 mS
    * - A0, pole, zero
      - ota at that point, AC from VFB to ctl (zero solved from the gain at 2 MHz)
-     - 57.0 dB, 985 Hz, 142.6 kHz
+     - 57.0 dB, 984 Hz, 142.6 kHz
    * - gm, ro, Rz
      - from A0, the pole, the zero and Cc
      - 32.6 uS, 21.8 MOhm, 152 kOhm
@@ -104,8 +104,8 @@ linear, and the integrator settles VOUT to within a few mV of VREF / a whatever 
 Results
 -------
 
-The bench ``model`` runs the model for 13 whole rounds with each clock. The spectrum window opens
-at the end of the first round (about 32 us after the shaper's reset release, far past the model's
+The bench ``model`` runs the model for 13 whole rounds with each clock. The spectrum is a power
+average (Welch, Hann segments of 100 kHz noise bandwidth, 50 % overlap). Its window opens at the end of the first round (about 32 us after the shaper's reset release, far past the model's
 settling) and closes 13 rounds later (``bench`` in ``benches/model_bench.py``). The fixed clock is
 the specification's comparison: CLK at 16 MHz with SPREAD low, so that PCLK is the gated CLK. The
 same bench runs its own copy of the regulation testbench at the corner and compares the ripple over
@@ -158,11 +158,13 @@ with each clock (bench ``round``, parameter ``fixed``) and the model over the sa
 ``model_round``), and compares their spectra from 8.1 to 40.1 us, which is one round long. The
 largest tones of each must agree within 2 dB.
 
-The figures come from ``make model-compare`` of 2026-12-25, run end to end on commit 03caac0 (extracted
-core; the two transistor runs took 1726 and 1652 CPU s with another five jobs on the machine). The
-model's block runs started after the KLU solver option of commit 30d97d1 was in place, and gave the
-parameters of the table above to its digits, but for the OTA's pole (984 Hz against 985 Hz). The same steps, run one by one earlier that day on commit 8d66413 with
-the model of commit e346d62, gave the same tones within 0.05 dB.
+The figures come from ``make model-compare`` of 2026-12-26, begun on commit f997147 (the commits made
+while it ran changed only the supply table's bench and documents; extracted core, the testbench load
+sinking exactly 100 uA and the longer bleeder). The two transistor runs took 2362 and 2244 CPU s, two
+at once beside the two runs of ``make supply-table`` for most of their time. The model's
+block runs gave the parameters of the table above to their digits. The runs of 2026-12-25 on commit
+03caac0, with the load of that time (101.7 uA) and the shorter bleeder, gave the same tones within
+0.3 dB.
 
 .. list-table::
    :header-rows: 1
@@ -172,16 +174,16 @@ the model of commit e346d62, gave the same tones within 0.05 dB.
      - Model
      - Model less transistors
    * - spread
-     - -57.58 dBV at 40 MHz
-     - -56.77 dBV at 40 MHz
-     - 0.81 dB
+     - -57.88 dBV at 40 MHz
+     - -56.93 dBV at 40 MHz
+     - 0.95 dB
    * - fixed 16 MHz
-     - -45.96 dBV at 16 MHz
-     - -46.35 dBV at 16 MHz
-     - -0.39 dB
+     - -46.24 dBV at 16 MHz
+     - -46.54 dBV at 16 MHz
+     - -0.30 dB
    * - tone reduction
-     - 11.62 dB
-     - 10.42 dB
+     - 11.64 dB
+     - 10.39 dB
      -
 
 .. image:: model_vout.png
@@ -191,8 +193,8 @@ the model of commit e346d62, gave the same tones within 0.05 dB.
 Both pictures come from these runs, with the model beside the transistors of the extracted core.
 The VOUT picture shows 1 us from 16.1 us on, and the spectra are those of the table.
 
-The model reads about 1.2 dB less tone reduction than the transistors over this round, mostly
-because its 40 MHz line stands 0.8 dB higher.
+The model reads about 1.25 dB less tone reduction than the transistors over this round, mostly
+because its 40 MHz line stands 0.95 dB higher.
 
 Planted fault
 -------------

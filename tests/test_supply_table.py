@@ -80,7 +80,7 @@ DRAWN = {  # uA, positive into the block
     "xsu_vdd": 20.0, "xsu_vout": 5.0, "xota_vdd": 12.0, "xdiv_vsense": 2.5, "xgd_vdd": 9.0, "xgd_vout": 3.0,
     "xps_vdd": 300.0, "xss_vdd": 0.5, "xco_vout": 0.0, "xwv_vout": 0.1, "xws_vsense": 0.0,
 }
-THRESHOLDS, LOAD = 2.0, 100.0
+LOAD = 100.0
 
 
 def record(drawn=DRAWN, extra_vdd=0.0, extra_vout=0.0):
@@ -95,8 +95,7 @@ def record(drawn=DRAWN, extra_vdd=0.0, extra_vout=0.0):
         waves[f"v.xdut.vam_{name}#branch"] = wave * 1e-6
     delivered = sum(value for name, value in drawn.items() if not name.endswith("vdd")) + LOAD
     waves["v.xdut.vam_xps_vout#branch"] = np.full(time.size, -(delivered + extra_vout) * 1e-6)
-    waves["vth#branch"] = np.full(time.size, THRESHOLDS * 1e-6)
-    source = sum(value for name, value in drawn.items() if name.endswith("vdd")) + THRESHOLDS + extra_vdd
+    source = sum(value for name, value in drawn.items() if name.endswith("vdd")) + extra_vdd
     waves["vdd#branch"] = np.full(time.size, -source * 1e-6)
     waves["vload#branch"] = np.full(time.size, LOAD * 1e-6)
     waves["vout"] = 1.8 + 100 * time
@@ -113,9 +112,8 @@ def test_figures_known_answer():
     assert figures["cout_vout_ua"] == pytest.approx(0.0, abs=1e-3)
     assert figures["pump_switches_delivered_ua"] == pytest.approx(110.6)
     assert figures["blocks_vdd_ua"] == pytest.approx(341.5, abs=1e-3)
-    assert figures["vdd_source_ua"] == pytest.approx(343.5)
+    assert figures["vdd_source_ua"] == pytest.approx(341.5)
     assert figures["macro_vdd_ua"] == pytest.approx(341.5)
-    assert figures["thresholds_vdd_ua"] == pytest.approx(2.0)
     assert figures["iload_ua"] == pytest.approx(100.0)
     assert figures["blocks_vout_ua"] == pytest.approx(10.6, abs=1e-3)
     assert figures["vout_change_mv"] == pytest.approx(1.6)
@@ -141,7 +139,7 @@ def test_figures_missing_or_unknown_ammeter():
     with pytest.raises(MeasureError, match="shaper_supply on VDD"):
         supply_figures(waves, *WINDOW)
     waves = record()
-    waves["v.xdut.vam_xnew_vdd#branch"] = waves["vth#branch"]
+    waves["v.xdut.vam_xnew_vdd#branch"] = np.full(waves["time"].size, 2e-6)
     with pytest.raises(MeasureError, match="xnew"):
         supply_figures(waves, *WINDOW)
     waves = record()
@@ -166,9 +164,9 @@ def test_post_fails_without_record(tmp_path):
 FIGURES = {
     "startup_vdd_ua": 20.0, "startup_vout_ua": 5.0, "ota_vdd_ua": 12.0, "divider_vout_ua": 2.5, "gate_driver_vdd_ua": 9.0,
     "gate_driver_vout_ua": 3.0, "pump_switches_vdd_ua": 300.0, "pump_switches_delivered_ua": 110.6,
-    "shaper_supply_vdd_ua": 0.5, "cout_vout_ua": 0.004, "wires_vout_ua": 0.1, "thresholds_vdd_ua": 2.0,
-    "vdd_source_ua": 343.5, "macro_vdd_ua": 341.5, "blocks_vdd_ua": 341.5, "blocks_vout_ua": 10.6, "vdd_mismatch_ua": 0.0, "iload_ua": 100.0,
-    "vout_drawn_ua": 110.604, "vout_change_mv": -3.0, "vout_mismatch_ua": -0.004, "shaper_iop_ua": 27.136, "iin_ua": 370.636,
+    "shaper_supply_vdd_ua": 0.5, "cout_vout_ua": 0.004, "wires_vout_ua": 0.1,
+    "vdd_source_ua": 341.5, "macro_vdd_ua": 341.5, "blocks_vdd_ua": 341.5, "blocks_vout_ua": 10.6, "vdd_mismatch_ua": 0.0, "iload_ua": 100.0,
+    "vout_drawn_ua": 110.604, "vout_change_mv": -3.0, "vout_mismatch_ua": -0.004, "shaper_iop_ua": 27.136, "iin_ua": 368.636,
 }
 
 
@@ -195,9 +193,10 @@ def test_table_known_answer(tmp_path):
     assert rows["startup"] == ["20.00", "5.00", "40.00", "10.00"]
     assert rows["pump_switches"] == ["300.00", "", "600.00", ""]
     assert rows["Delivered by pump_switches into VOUT"] == ["", "110.60", "", "221.20"]
-    assert rows["Measured at VDD, the macro alone"] == ["341.50", "", "683.00", ""]
+    assert rows["Measured at VDD, the macro alone (regulation's analog_iin_ua)"] == ["341.50", "", "683.00", ""]
     assert rows["Sum of the blocks"] == ["341.50", "10.60", "683.00", "21.20"]
-    assert rows["VDD source and the shaper (regulation's iin_ua)"] == ["370.64", "", "741.27", ""]
+    assert rows["VDD source and the shaper (regulation's iin_ua)"] == ["368.64", "", "737.27", ""]
+    assert "Testbench threshold references" not in rows
     assert "27.136 uA" in text and "routed figure is not given" in text
     assert ("With no load, Cout's row reads 0.00 uA, while VOUT changed by -3.00 mV over the window, which on 300 pF "
             "is a mean of -0.06 uA.") in text

@@ -15,3 +15,8 @@ is 14 mV low. The figure was the wake-up tail, not the output's accuracy.
 Fix: the accuracy window is 10 to 14 us after EN. The tail still adds about 10 mV at no load
 there (regulation at tt), so the figure errs high. A faster tail needs the zero moved up, which
 costs phase margin at no load; that is left to the loop's next design pass.
+
+Later (2026-12-26): the window is 5.1 to 6.1 us after EN, to save CI time (design failure "CI past
+its two hours"). It holds more of the tail: the row's worst 3-sigma figure, at ss_cold with no load,
+rose from 1.8245 V (CI run of commit 5edf4e7, 5.1 to 7.1 us) to 1.8305 V (CI run of commit 3344ce4),
+both on the extracted core. The figure still errs high by the tail until the loop's next design pass.

@@ -43,7 +43,7 @@ divider charges through its 100 k, so VFB lagged VOUT through the precharge and 
 the power-on reset asserted about 1 us longer than the precharge needed (release at 1.80 us at tt,
 against 0.86 us before the change).
 
-Fix: the comparator takes VB6, a sixth of VOUT from a 60 k foot of the bleeder, which HOLD does not
+Fix: the comparator takes VB6, a sixth of VOUT from the foot of the bleeder, which HOLD does not
 touch. The reset was then released at 0.64 us at tt and 0.74 us at ss_cold.
 
 VREFS short at RUN

@@ -44,3 +44,20 @@ against 27.14 uA unrouted, design review finding G5).
 
 The analog currents now equal the supply table's sums. VOUT's mean (1.80181 V) and ripple
 (26.02 mV) at 100 uA are unchanged, and the drift of the hold means moved by 0.6 uV.
+
+The supply table left behind
+----------------------------
+
+Seen on 2026-12-26: ``benches/supply_table.sp`` still kept the replicas on the macro's VDD behind an
+ammeter of their own, and its table labelled the source's current, replicas included (96.26 and
+299.37 uA, run of commit a762ad8), as regulation's ``analog_iin_ua``. Regulation's figures were then
+94.29 and 297.40 uA.
+
+Cause: the fix above changed ``regulation`` alone; the supply table's deck retypes regulation's
+stimulus instead of deriving it.
+
+Fix: the supply table's replicas have the same supply of their own (commit fa5c05c), its rows
+"Testbench threshold references" and the source with them are gone, and ``make supply-table``
+(runs of that commit, tt, extracted core) gives 94.29 and 297.40 uA from the VDD source, and 126.10
+and 329.20 uA with the shaper, which are regulation's figures in the CI run of commit 3344ce4. The
+deck still retypes regulation's stimulus.

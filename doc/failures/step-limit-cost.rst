@@ -93,3 +93,36 @@ accuracy runs' record lengths agree within 0.05 %). A check right after it, on t
 ran eight copies of one accuracy deck cut to 3.1 us at once, four with KLU and four with Sparse:
 123 to 127 CPU s with KLU, 132 to 135 s with Sparse. So KLU stays, and the machine itself ran
 about 17 % slower during that CI run.
+
+Second look on the extracted core
+---------------------------------
+
+On 2026-12-26 the whole-macro decks took about 95 CPU s per simulated us (CI run of commit 5edf4e7),
+and the CI run no longer finished within its two hours, so the step limit was tried again on copies of
+that run's decks, eight at a time on the idle machine. First the accuracy deck (sample 1, window 5.1
+to 7.1 us, its own ``chgtol=3e-14 xtrtol=7``), against the CI run's figures with 200 ps:
+
+=====================================  =========  ============  ========  ==========
+Change                                 Run        Time points   CPU s     Mean (V)
+=====================================  =========  ============  ========  ==========
+none (CI run, 200 ps)                  tt 100 uA  46,066        798       1.802333
+300 ps                                 tt 100 uA  36,222        641       1.802314
+400 ps                                 tt 100 uA  32,048        631       1.802317
+``reltol=2e-3``                        tt 100 uA  42,448        635       1.802321
+``method=trap``                        tt 100 uA  41,983        628       1.802316
+none (CI run, 200 ps)                  ss_cold    44,423        679       1.797883
+400 ps                                 ss_cold    29,946        597       1.797833
+1 ns                                   ss_cold    22,584        559       1.797849
+none (CI run, 200 ps)                  ff_hot 0   46,709        675       1.807045
+400 ps                                 ff_hot 0   31,893        620       1.807060
+1 ns                                   ff_hot 0   23,461        534       1.807050
+=====================================  =========  ============  ========  ==========
+
+The eight tt runs of the CI run took 619 to 800 CPU s, so only the ss_cold and ff_hot rows compare
+cleanly: a 1 ns limit halves the time points and saves about a fifth of the time, since each point
+then takes more iterations. The accuracy deck's options with a 1 ns limit were then given to eight
+other decks (regulation at ss_cold 125 C and at ff_hot, loop, wake-up and power-down at ff_hot,
+recovery event 2 at ss_cold, bias_start at ff_hot, sequence at ss_cold). Recovery at ss_cold stopped
+with "Timestep too small" 1.769 us into its wake-up, so the others were stopped too and the 200 ps
+limit stays. A fifth off the decks would not have brought the CI run within its two hours either
+(pending item ``ci_time``).

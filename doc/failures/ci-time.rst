@@ -1,0 +1,42 @@
+CI past its two hours
+=====================
+
+Seen: the landing CI runs of commits 5edf4e7 and 83ea2a6 (2026-12-26) were stopped at their 7,200 s.
+The second one's log ends with the macro's lock check, the last line that ``signoff run`` prints
+before its specification rows, which it prints only once every run has finished, and then three
+lines from make ("wait: No child processes. Stop."), whose cause the log does not show; so nothing
+in that log tells how far the runs had got. Its pytest took 13.09 s, against 18 to 20 s here, which
+is all that it says of the machine.
+
+Cause: the runs themselves. On this machine (8 cores, otherwise idle) the CI run of 5edf4e7 spent
+12,420 s in the macro's ``signoff run``, 84,400 CPU s in its transistor runs. ``signoff run``
+starts the runs in the order of the rows, the lock's first, eight at a time; replayed with the
+measured run times, that order gives 11,686 s against the 11,752 s seen. The lock's rows alone,
+in the lock's order, take 9,832 s of it: accuracy's 48 runs, regulation, loop, bias_start,
+wake-up, power-down and the model's transistor run (the last of them, bias_start at ff_hot, ended
+10,037 s in). So on a machine of this speed CI cannot meet two hours whatever the own rows cost; the
+whole CI run, after the changes below, needs runs about 1.6 times as fast as in that run.
+
+Fix, as far as it goes (commit 3344ce4):
+
+- The own rows stand longest run first (regulation at 125 C, recovery's stops and overload,
+  wake-up with no load, sequence, the shaper's wake-up, recovery's aborted wake-ups), so that the
+  last runs to start are short. The replay gives 11,114 s in place of 11,686 s.
+- The accuracy window is 1 us (5.1 to 6.1 us after EN) in place of 2 us, which saves about 14 %
+  of each of its 48 runs, about 4,700 CPU s. The replay with both gives 10,496 s. Nothing else of
+  the locked benches was shortened: the regulation window holds the efficiency row's 0.62 points
+  of margin and the loop record the phase-margin row's 0.06 degree, and a step limit above 200 ps
+  stopped a run (note "Cost of the 200 ps step limit").
+- ``make signoff`` prints a progress line every 10 minutes (macro runs finished, ngspice processes
+  running, load), and ``.ci/run`` prints the machine's cores, processor and memory first, so that
+  the next landing log shows the machine and how far a run got before any stop.
+
+Result: the CI run of commit 3344ce4 here (clean clone, empty HOME, machine otherwise idle, begun at
+13:35 UTC on 2026-12-26) took 9,141 s in all, 8,337 s for the macro's rows and 559 s for its faults,
+with 63,160 CPU s in the transistor runs against 84,400 s in the CI run of 5edf4e7. The shorter
+window accounts for about 4,700 CPU s of the 21,200 s less, and the order only for wall time; the
+rest is the machine, which ran the unchanged decks in 10 to 30 % less CPU time than in the run of
+5edf4e7 (loop 8,496 against 9,903 s, regulation 8,710 against 11,049 s).
+
+Still open: at the speed of the run of 5edf4e7 the lock's runs need about 9,400 s here after the
+window change; pending item ``ci_time``.

@@ -77,16 +77,20 @@ left to the chip. `make shaper-picture` writes `doc/layout_shaper.png`.
 
 ## Results
 
-The figures in the column "Extracted" come from the CI run of 2026-12-25 on a clean clone of commit
-8631b53 (`signoff run signoff/enkshapedpump.toml`), with the start-up block's lost-output
-comparators and precharge keeper, the shaper's routed current in the supply rows and the
-testbench's threshold replicas on their own supply. In it the three drawn blocks are simulated from their extracted
+The figures in the column "Extracted" come from the CI run begun on 2026-12-26 at 13:35 UTC on a clean
+clone of commit 3344ce4 (`bash .ci/run`, `signoff run signoff/enkshapedpump.toml`), with the testbenches'
+load sinking exactly 100 uA (design failure "Testbench load above the specified current"), the
+start-up block's bleeder twice as long and the accuracy window 1 us long (design failure "CI past its
+two hours"). Its verdict was SIGNOFF OPEN: 49 of 52 spec items passed, the three that failed are the lv
+rows on the pending list, and the three planted faults were caught. Every figure of it equals the CI
+run of 5edf4e7 where the decks are the same; only accuracy's window and recovery's clock gate
+(review finding H3) changed. In it the three drawn blocks are simulated from their extracted
 netlists (capacitance only, fingers merged) and the other blocks from their schematics. The model's
 rows come from the same run (bench `model`, the model with its parameters from block runs at tt).
 The column "Schematic" gives the runs `signoff sim signoff/enkshapedpump.toml BENCH --corner
 tt,ss_cold,ff_hot` of each testbench on 2026-12-24, before the layout keys were added and before
-the start-up block's redesign, with the estimated wire loads in the blocks' schematics; it was not
-rerun. Worst of the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C)
+the start-up block's redesign, with the estimated wire loads in the blocks' schematics and the
+load of that time, which sank 101.7 uA at 100 uA; it was not rerun. Worst of the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C)
 unless a corner is named. The shaper runs as RTL in d_cosim; its supply current is added from
 OpenSTA on its routed block with the routed parasitics (operation, 31.8 uA at typical, against
 27.1 uA for the unrouted netlist) and from its synthesised netlist on the kit's standard-cell
@@ -96,18 +100,18 @@ replicas on the macro's supply").
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
-| function_tt: VOUT mean at 100 uA, tt | 1.746 to 1.854 V | 1.8018 V | 1.8020 V | met |
-| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7950 to 1.8021 V | 1.8003 to 1.8029 V | met |
-| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.783 to 1.824 V | 1.779 to 1.831 V | met |
-| ripple at 100 uA, spread clock | at most 40 mV | 28.5 mV (ss_cold) | 26.1 mV (ss_cold) | met |
-| efficiency at 100 uA, tt | at least 45 % | 45.20 % (45.57 % with the unrouted shaper, 6ce5ef7) | 46.6 % | met |
-| no-load supply current, tt | at most 160 uA | 131.3 uA | 120.7 uA | met |
-| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 4.19 us (ss_cold) | 2.83 us (ss_cold) | met |
+| function_tt: VOUT mean at 100 uA, tt | 1.746 to 1.854 V | 1.8019 V | 1.8020 V | met |
+| function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7959 to 1.8022 V | 1.8003 to 1.8029 V | met |
+| vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.785 to 1.831 V | 1.779 to 1.831 V | met |
+| ripple at 100 uA, spread clock | at most 40 mV | 28.2 mV (ss_cold) | 26.1 mV (ss_cold) | met |
+| efficiency at 100 uA, tt | at least 45 % | 45.62 % | 46.6 % | met |
+| no-load supply current, tt | at most 160 uA | 126.1 uA | 120.7 uA | met |
+| wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 4.01 us (ss_cold) | 2.83 us (ss_cold) | met |
 | power-down current | at most 2 uA | 1.58 uA (ff_hot) | 1.51 uA (ff_hot) | met |
 | phase margin, 0 and 100 uA | at least 45 deg | 45.1 deg (ff_hot, no load) | 50.3 deg (ff_hot, no load) | met |
 | reference start-up | at most 2 us | 1.55 us (ss_cold) | 1.10 us (ss_cold) | met |
-| tone reduction at 100 uA, model, tt (13 rounds) | at least 8 dB (stretch 12 dB) | 10.36 dB (model) | | met, stretch missed |
-| model ripple against the transistors at 100 uA, tt | at most 20 % | 6.87 % (model 24.23 mV against 26.02 mV extracted) | | met |
+| tone reduction at 100 uA, model, tt (13 rounds) | at least 8 dB (stretch 12 dB) | 10.35 dB (model) | | met, stretch missed |
+| model ripple against the transistors at 100 uA, tt | at most 20 % | 6.25 % (model 23.81 mV against 25.40 mV extracted) | | met |
 | shaper_bench: failed checks of the self-checking bench (Verilator) | 0 | 0 (RTL) | | met |
 | shaper_reset: unknown outputs after reset (Icarus) | 0 | 0 (RTL and gate netlist) | | met |
 | shaper_setup_slack, shaper_hold_slack: routed shaper, slow and fast, 5 % derate | at least 0 ns | 3.364 ns, 0.116 ns (routed) | | met |
@@ -117,26 +121,29 @@ The project's own rows (design review findings):
 
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
-| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.7999 V | 1.8008 V | met |
-| ct_shortfall (ss_cold) | at most 40 mV | 4.56 mV | 1.82 mV | met |
-| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.67 mV | 6.15 mV | met |
+| function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8002 V | 1.8008 V | met |
+| ct_shortfall (ss_cold) | at most 40 mV | 4.42 mV | 1.82 mV | met |
+| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.24 mV | 6.15 mV | met |
 | break_before_make: smallest of the four gaps | at least 1 ns | 2.40 ns (ff_hot) | 1.65 ns (ff_hot) | met |
-| vg_kick | at most 10 mV | 3.76 mV (ss_cold) | 4.93 mV (ss_cold) | met |
-| vout_drift: first to last level hold of the ripple window | at most 2 mV | 0.47 mV (tt) | 0.87 mV (ss_cold) | met |
-| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.113 V, -0.094 V | -0.111 V, -0.169 V | met |
-| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.778 V, 1.809 V | 1.784 V, 1.811 V | met |
-| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.54 % | 0.15 % | met |
+| vg_kick | at most 10 mV | 3.60 mV (ss_cold) | 4.93 mV (ss_cold) | met |
+| vout_drift: first to last level hold of the ripple window | at most 2 mV | 0.49 mV (tt) | 0.87 mV (ss_cold) | met |
+| powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.115 V, -0.090 V | -0.111 V, -0.169 V | met |
+| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.779 V, 1.810 V | 1.784 V, 1.811 V | met |
+| short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.56 % | 0.15 % | met |
 | shaper_wake_rail: VDDS short of VDD at reset release | at most 5 % | 0.26 % | 0.25 % | met |
 | shaper_wake_edges: first PCLK edges against the RTL | at most 1 ns | 0.82 ns | 0.81 ns | met |
-| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.814 V, 2.954 V, 1.797 to 1.804 V | 1.829 V, 2.981 V, 1.804 V | met |
-| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9374 V (ff_hot) | 1.970 V, without the clamp | met |
+| sequence_*: EN 2.8 us before CLK (VOUT peak, G1 peak, final) | at most 1.98 V, 3.2 V, then 1.746 to 1.854 V | 1.815 V, 2.954 V, 1.798 to 1.804 V | 1.829 V, 2.981 V, 1.804 V | met |
+| ramp_vout_peak: VDD ramped in 20 us with EN high | at most 1.98 V | 1.9387 V (ff_hot) | 1.970 V, without the clamp | met |
 | ramp_g1_peak | at most 3.2 V | 2.964 V | 2.980 V | met |
 | ramp_final | 1.746 to 1.854 V | 1.795 to 1.803 V | 1.801 to 1.803 V | met |
 | model_vout: the model's VOUT mean at 100 uA, short record, tt | 1.746 to 1.854 V | 1.802 V (model) | | met |
 | recovery_*_peak: VOUT after CLK stopped 8 us (PCLK low, high) and after 300 uA for 4 us, tt and ss_cold | at most 1.98 V | 1.812 V, 1.812 V, 1.943 V (tt) | | met |
-| recovery_*_settle: to within 2 % after the same events | at most 8 us | 3.22 us, 3.22 us, 3.22 us (ss_cold) | | met |
+| recovery_clock_*_state: PCLK over the stop's first 1 us, PCLK low and PCLK high | -0.1 to 0.1 V; at least 0.9 V | 1.7 uV, 1.08 V (ss_cold)* | | met |
+| recovery_*_settle: to within 2 % after the same events | at most 8 us | 3.10 us, 3.10 us, 3.22 us (ss_cold) | | met |
 | recovery_abort_precharge, recovery_abort_hold: power-down current after EN falls at 0.6 us and 1.2 us, without the shaper's cells | at most 2 uA | 1.43 uA, 1.49 uA (ff_hot) | | met |
 | powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.435 V, 1.488 V, 1.488 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
+
+\* With the clock gate that samples PCLK 2 ns after CLK's falling edge (review finding H3): in the CI run of 3344ce4 PCLK started the stop at 1.2 V (tt) and 1.08 V (ss_cold) in the case with PCLK high, and the peaks and settling times of both cases read as in the CI run of 5edf4e7, in which that case still stopped with PCLK low.
 
 With the first gate driver layout the extracted core missed five rows that the schematic meets.
 The gate driver was the cause, through the wiring on its sensing nodes, and with its second
@@ -162,11 +169,12 @@ the smaller soft-start capacitor on VREFS: with 5 pF in place of 2.5 pF a loop r
 (same note).
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic and 383 to 647 kHz on the extracted core (CI run of 8631b53), inside the architecture's
-300 to 800 kHz. The load-step run (`signoff sim signoff/enkshapedpump.toml load_step --corner tt,ss_cold`
-on commit 03caac0, 2026-12-25, extracted core) gives 96.1 mV and 2.59 us (up) and 87.2 mV and
-2.52 us (down) at tt, and 109.3 mV and 2.89 us, 106.3 mV and 3.13 us at ss_cold, against a budget
-of 100 mV and 3 us, which stays on the pending list. The
+schematic and 401 to 646 kHz on the extracted core (CI run of 5edf4e7), inside the architecture's
+300 to 800 kHz. The load-step run (`make load-step`: `signoff sim signoff/enkshapedpump.toml
+load_step --corner tt,ss_cold` on commit a762ad8, 2026-12-26, extracted core) gives 108.58 mV and
+2.85 us (up) and 105.34 mV and 2.97 us (down) at ss_cold, against a budget of 100 mV and 3 us,
+which stays on the pending list, and 94.91 mV and 2.59 us (up) and 86.20 mV and 2.51 us (down) at
+tt. The
 crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
 ranges": every row holds there but the lv device rows, which are open already.
 
@@ -174,16 +182,22 @@ ranges": every row holds there but the lv device rows, which are open already.
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
 
-CI wall time: 5610 s (about 94 minutes) for `bash .ci/run` on a clean clone of commit 8631b53
-with an empty HOME, on 8 cores otherwise idle, 2026-12-25 (644 CPU minutes); its verdict was
-SIGNOFF OPEN for the macro, with every failed item on the pending list, the four planted faults
-caught, and SIGNOFF PASS for each drawn block. That is over the 75 minutes that the project keeps
-to. The testbenches took 38,159 CPU s against 32,588 s for the same decks in the run of commit
-6ce5ef7 (4673 s), with the same time points, and a check on the idle machine right after the run
-found the KLU solver, new in this run, 6.5 % faster than Sparse (design failure "Cost of the 200 ps
-step limit"): the machine ran slower. The shaper's new benches add about 140 CPU s, and `make
-build` about 100 s for the flow. The run of commit 2b15608, before the recovery testbench and the
-model, took 3635 s.
+CI wall time: the last CI run here took 9,141 s (about 152 minutes) for `bash .ci/run` on a clean
+clone of commit 3344ce4 with an empty HOME, on 8 cores otherwise idle, begun at 13:35 UTC on
+2026-12-26: 8,337 s for the macro's spec rows and 559 s for its faults, 63,160 CPU s in its
+transistor runs (accuracy 22,500, recovery 9,100, regulation 8,700, loop 8,500, bias_start 5,500,
+wakeup 4,600). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending
+list and the planted faults caught, and SIGNOFF PASS for each drawn block, whose configurations run
+beside the macro's and had all passed 10 minutes after the CI run began. Against the CI run of 5edf4e7 (12,420 s for
+the macro's `signoff run`, 84,400 CPU s) the own rows now start longest run first and the accuracy
+window is 1 us (design failure "CI past its two hours"); the unchanged decks also took 10 to 30 %
+less CPU time, since this machine's speed varies from hour to hour (loop 8,496 against 9,903 CPU s). The
+landing CI runs of 5edf4e7 and 83ea2a6 stopped at their 7,200 s; the lock's runs alone take about
+2.6 hours here at the speed of the run of 5edf4e7, so the two hours hold only on a faster machine, and
+the specification's 30 minutes and the project's 75 are not met (pending item `ci_time`). CI prints
+the machine's cores first and a progress line every 10 minutes of the macro's runs, so that a run
+stopped from outside shows how far it got. The project's configuration doubles every time-out
+(`patience = 2`), so that a slow machine meets the two hours before a run's minutes.
 
 ## Commands
 
@@ -232,6 +246,6 @@ prints.
   `shaper_bench` (`benches/shaper_bench.py`) and by `make shaper-check`.
 - `doc/datasheet.rst`: the datasheet; its curves are drawn by `benches/datasheet_plots.py` and
   `benches/model_compare.py`.
-- `doc/efficiency_margin.rst`: the first trials towards the efficiency margin.
+- `doc/efficiency_margin.rst`: the trials towards the efficiency margin, at exactly 100 uA.
 - `doc/supply_table.rst`: each block's supply current, written by `make supply-table`
   (`benches/supply_table.sp`, with the probed top from `benches/supply_probe.py`).
