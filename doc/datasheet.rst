@@ -163,7 +163,7 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
    * - Load step 0 to 100 uA and back in 10 ns: excursion, settling to 1 %
      - (budget 100 mV, 3 us)
      - 108.6 mV, 2.97 us (ss_cold)
-     - extracted core, ``make load-step`` on commit a762ad8, 2026-12-26
+     - extracted core, ``make load-step`` on commit 40e7217, 2026-12-26
 
 The rows of the project's own configuration (break-before-make, the EN filter, the start-up
 sequences, the supply ramp, the shaper's wake-up) are listed in the README with their figures.
@@ -184,7 +184,7 @@ Supply current by block
 -----------------------
 
 The table gives the mean current that each block draws over the regulation window (8.1 to 24.1 us
-after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit fa5c05c on
+after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit 40e7217 on
 2026-12-26, extracted core). Each block's supply pins sit behind 0 V ammeters in a copy of the top
 written from its netlist at run time. The current drawn from VOUT costs about twice as much at VDD,
 since the pump delivers it (note "Supply current by block"). The sums, 126.10 uA with no load and
@@ -295,7 +295,7 @@ commit 5edf4e7, extracted core):
 .. image:: datasheet_loop.png
 
 Load step from 0 to 100 uA and back in 10 ns at tt and ss_cold (``signoff sim
-signoff/enkshapedpump.toml load_step --corner tt,ss_cold`` on commit a762ad8, 2026-12-26, extracted
+signoff/enkshapedpump.toml load_step --corner tt,ss_cold`` on commit 40e7217, 2026-12-26, extracted
 core):
 
 .. image:: datasheet_load_step.png

@@ -158,10 +158,12 @@ with each clock (bench ``round``, parameter ``fixed``) and the model over the sa
 ``model_round``), and compares their spectra from 8.1 to 40.1 us, which is one round long. The
 largest tones of each must agree within 2 dB.
 
-The figures come from ``make model-compare`` of 2026-12-26, begun on commit f997147 (the commits made
-while it ran changed only the supply table's bench and documents; extracted core, the testbench load
-sinking exactly 100 uA and the longer bleeder). The two transistor runs took 2362 and 2244 CPU s, two
-at once beside the two runs of ``make supply-table`` for most of their time. The model's
+The figures come from ``make model-compare`` of 2026-12-26 on commit 40e7217 (extracted core, the
+testbench load sinking exactly 100 uA and the longer bleeder). The two transistor runs took 1161 and
+1113 CPU s, two at once beside the four runs of ``make supply-table`` and ``make load-step``, on a
+faster machine than the run of the same figures on commit f997147 (2362 and 2244 CPU s; that commit
+did not land, and its work is in 40e7217), whose pictures and figures this run repeats to their
+digits. The model's
 block runs gave the parameters of the table above to their digits. The runs of 2026-12-25 on commit
 03caac0, with the load of that time (101.7 uA) and the shorter bleeder, gave the same tones within
 0.3 dB.

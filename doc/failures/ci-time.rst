@@ -40,3 +40,18 @@ rest is the machine, which ran the unchanged decks in 10 to 30 % less CPU time t
 
 Still open: at the speed of the run of 5edf4e7 the lock's runs need about 9,400 s here after the
 window change; pending item ``ci_time``.
+
+Landing of commit 3344ce4's work (2026-12-26): the landing CI of the work that followed (its last
+commit 27ca7b2) was stopped at its 7,200 s as well. Its log printed the progress lines: 5 of the
+macro's run logs with a finished analysis after 10 minutes, 31 after 40, 49 after 60, and 67 after
+100 and after 110 minutes, with eight ngspice processes running at every line; its pytest took
+14.17 s. The lock's rows hold 67 ngspice runs (regulation 4, accuracy 48, wake-up 3, power-down 3,
+loop 6, bias_start 3; the model's transistor run is not among the logs counted), so that machine had
+finished about the lock's runs after 100 minutes, as the replay above predicts at the speed of the CI
+run of 5edf4e7, and was in the own rows' long runs when it was stopped. The part of the log that is
+kept does not hold the machine line.
+
+None of those commits landed, and their work is in commit 40e7217 of main. The next session's
+machine was another kind (8 cores, AMD EPYC), on which the accuracy runs at tt took 227 to 248 CPU s
+each, eight at once (``signoff sim signoff/enkshapedpump.toml accuracy --corner tt`` on 40e7217,
+2026-12-26), and gave the same means as on the earlier machine (1.818597 V for the row at tt).

@@ -56,8 +56,8 @@ ammeter of their own, and its table labelled the source's current, replicas incl
 Cause: the fix above changed ``regulation`` alone; the supply table's deck retypes regulation's
 stimulus instead of deriving it.
 
-Fix: the supply table's replicas have the same supply of their own (commit fa5c05c), its rows
-"Testbench threshold references" and the source with them are gone, and ``make supply-table``
-(runs of that commit, tt, extracted core) gives 94.29 and 297.40 uA from the VDD source, and 126.10
+Fix: the supply table's replicas have the same supply of their own (commit fa5c05c, which did not
+land; its work is in commit 40e7217), its rows "Testbench threshold references" and the source with
+them are gone, and ``make supply-table`` (runs of commit 40e7217, tt, extracted core) gives 94.29 and 297.40 uA from the VDD source, and 126.10
 and 329.20 uA with the shaper, which are regulation's figures in the CI run of commit 3344ce4. The
 deck still retypes regulation's stimulus.

@@ -171,7 +171,7 @@ the smaller soft-start capacitor on VREFS: with 5 pF in place of 2.5 pF a loop r
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
 schematic and 401 to 646 kHz on the extracted core (CI run of 5edf4e7), inside the architecture's
 300 to 800 kHz. The load-step run (`make load-step`: `signoff sim signoff/enkshapedpump.toml
-load_step --corner tt,ss_cold` on commit a762ad8, 2026-12-26, extracted core) gives 108.58 mV and
+load_step --corner tt,ss_cold` on commit 40e7217, 2026-12-26, extracted core) gives 108.58 mV and
 2.85 us (up) and 105.34 mV and 2.97 us (down) at ss_cold, against a budget of 100 mV and 3 us,
 which stays on the pending list, and 94.91 mV and 2.59 us (up) and 86.20 mV and 2.51 us (down) at
 tt. The
@@ -181,6 +181,11 @@ ranges": every row holds there but the lv device rows, which are open already.
 `signoff/pending` lists every row not met, with its figure and reason, and every part not built
 yet. `doc/failures/` holds a note for each design failure met so far; `doc/design_review.rst`
 maps each review finding to its fix and the run that covers it.
+
+Some notes name commits that are not in main's history: 5edf4e7, 83ea2a6, a762ad8, 3344ce4, fa5c05c,
+f997147 and 27ca7b2, made on 2026-12-26 in two stops whose landing CI ran past its two hours. Their
+work, as recovered for the next checkout, is in commit 40e7217. Where a figure of theirs still stands, it
+was rerun on 40e7217 or later and came out the same.
 
 CI wall time: the last CI run here took 9,141 s (about 152 minutes) for `bash .ci/run` on a clean
 clone of commit 3344ce4 with an empty HOME, on 8 cores otherwise idle, begun at 13:35 UTC on
