@@ -188,7 +188,7 @@ after EN) at tt with the spread clock, from ``make supply-table`` (runs of commi
 2026-12-26, extracted core). Each block's supply pins sit behind 0 V ammeters in a copy of the top
 written from its netlist at run time. The current drawn from VOUT costs about twice as much at VDD,
 since the pump delivers it (note "Supply current by block"). The sums, 126.10 uA with no load and
-329.21 uA at 100 uA, agree with regulation's 126.10 uA and 329.20 uA (CI run of commit 3344ce4).
+329.21 uA at 100 uA, agree with regulation's 126.10 uA and 329.20 uA (CI run of commit 4ad5578).
 
 .. list-table::
    :header-rows: 1
@@ -285,12 +285,12 @@ Area
 Curves
 ------
 
-Wake-up at tt with 100 uA (bench ``wakeup``, CI run of commit 5edf4e7, extracted core):
+Wake-up at tt with 100 uA (bench ``wakeup``, CI run of commit 4ad5578, extracted core):
 
 .. image:: datasheet_wakeup.png
 
 Loop gain at tt with no load and 100 uA, from the multi-tone injection of bench ``loop`` (CI run of
-commit 5edf4e7, extracted core):
+commit 4ad5578, extracted core):
 
 .. image:: datasheet_loop.png
 
@@ -301,9 +301,7 @@ core):
 .. image:: datasheet_load_step.png
 
 Recovery from a lost output with EN high: CLK stopped for 8 us with PCLK low or high, and 300 uA for
-4 us, at tt and ss_cold (bench ``recovery``, extracted core; the two CLK stops from ``signoff sim
-signoff/enkshapedpump.toml recovery --corner tt,ss_cold --at event=1,2`` on a copy of commit a762ad8
-with the clock gate of review finding H3, 2026-12-26, the overload from the CI run of commit 5edf4e7).
+4 us, at tt and ss_cold (bench ``recovery``, CI run of commit 4ad5578, extracted core).
 With PCLK high the macro's lost-output reset takes PCLK low within the stop, so both stops recover
 alike:
 

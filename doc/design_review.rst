@@ -189,8 +189,8 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - Shorter settling (F4), shorter accuracy, regulation and loop windows. No cheaper cure for
        the 200 ps step limit was found (design failure "Cost of the 200 ps step limit"). The own
        rows stand longest run first and the accuracy window is 1 us (design failure "CI past its
-       two hours"); at the speed of the CI run of 5edf4e7 the lock's runs alone still take about 2.6
-       hours on this machine.
+       two hours"). The CI run of 4ad5578 took 65 minutes on 8 EPYC cores; in the last landing run,
+       stopped at two hours, the lock's runs alone took about 100 minutes.
      - CI wall time in the README; every testbench prints ``cpu_s``. Still above 30 minutes, so
        ``ci_time`` stays on the pending list.
    * - F8

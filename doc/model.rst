@@ -49,7 +49,7 @@ power-down, mismatch and noise are not modelled.
 Parameters
 ----------
 
-The values are those of the bench ``model`` at tt in the CI run of commit 3344ce4 (2026-12-26), with
+The values are those of the bench ``model`` at tt in the CI run of commit 4ad5578 (2026-12-26), with
 the drawn blocks extracted and the start-up block's bleeder twice as long as in the first runs.
 
 .. list-table::

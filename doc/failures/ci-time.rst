@@ -46,12 +46,24 @@ commit 27ca7b2) was stopped at its 7,200 s as well. Its log printed the progress
 macro's run logs with a finished analysis after 10 minutes, 31 after 40, 49 after 60, and 67 after
 100 and after 110 minutes, with eight ngspice processes running at every line; its pytest took
 14.17 s. The lock's rows hold 67 ngspice runs (regulation 4, accuracy 48, wake-up 3, power-down 3,
-loop 6, bias_start 3; the model's transistor run is not among the logs counted), so that machine had
-finished about the lock's runs after 100 minutes, as the replay above predicts at the speed of the CI
-run of 5edf4e7, and was in the own rows' long runs when it was stopped. The part of the log that is
-kept does not hold the machine line.
+loop 6, bias_start 3; the model's transistor run is not among the logs counted, as the CI run of
+4ad5578 below shows), so that machine had finished about as many runs as the lock holds after 100
+minutes. That is near the speed of the CI run of 3344ce4 here, whose lock's runs hold about 50,000
+of its 63,160 CPU s, some 100 minutes on eight cores, and faster than the replay at the speed of the
+CI run of 5edf4e7 (about 9,400 s); it was in the own rows' long runs when it was stopped. The part of
+the log that is kept does not hold the machine line.
 
 None of those commits landed, and their work is in commit 40e7217 of main. The next session's
 machine was another kind (8 cores, AMD EPYC), on which the accuracy runs at tt took 227 to 248 CPU s
 each, eight at once (``signoff sim signoff/enkshapedpump.toml accuracy --corner tt`` on 40e7217,
-2026-12-26), and gave the same means as on the earlier machine (1.818597 V for the row at tt).
+2026-12-26), and the row at tt read 1.8186 V, as in the CI run of 3344ce4.
+
+Result on that machine: the CI run of commit 4ad5578 (clean clone, empty HOME, machine otherwise idle,
+begun at 19:59 UTC on 2026-12-26) took 3,883 s in all, 3,514 s for the macro's rows and 270 s for its
+faults, with 27,340 CPU s in the transistor runs against 63,160 s for the same decks in the CI run of
+3344ce4; every figure equals that run's to the digits that the README and the datasheet give. Its progress lines read 12 runs finished after 10 minutes, 57
+after 30 and 87 after 60, against 5, 18 and 49 in the landing log above. Its run folders hold 87 logs
+with a finished analysis (accuracy 48, recovery 12, loop 6, regulation 5, wake-up 5, bias_start 3,
+power-down 3, sequence 3, shaper_wake 2); the model bench writes no such log. Nothing in the design
+or the decks changed for it: the two hours are met on such a machine and not on the one of the
+landing log, and the specification's 30 minutes on neither (pending item ``ci_time``).

@@ -77,13 +77,14 @@ left to the chip. `make shaper-picture` writes `doc/layout_shaper.png`.
 
 ## Results
 
-The figures in the column "Extracted" come from the CI run begun on 2026-12-26 at 13:35 UTC on a clean
-clone of commit 3344ce4 (`bash .ci/run`, `signoff run signoff/enkshapedpump.toml`), with the testbenches'
+The figures in the column "Extracted" come from the CI run begun on 2026-12-26 at 19:59 UTC on a clean
+clone of commit 4ad5578 (`bash .ci/run`, `signoff run signoff/enkshapedpump.toml`), with the testbenches'
 load sinking exactly 100 uA (design failure "Testbench load above the specified current"), the
 start-up block's bleeder twice as long and the accuracy window 1 us long (design failure "CI past its
 two hours"). Its verdict was SIGNOFF OPEN: 49 of 52 spec items passed, the three that failed are the lv
 rows on the pending list, and the three planted faults were caught. Every figure of it equals the CI
-run of 5edf4e7 where the decks are the same; only accuracy's window and recovery's clock gate
+run of 3344ce4 (13:35 UTC the same day, the same decks, on another machine), and that of 5edf4e7 where
+the decks are the same; only accuracy's window and recovery's clock gate
 (review finding H3) changed. In it the three drawn blocks are simulated from their extracted
 netlists (capacitance only, fingers merged) and the other blocks from their schematics. The model's
 rows come from the same run (bench `model`, the model with its parameters from block runs at tt).
@@ -143,7 +144,7 @@ The project's own rows (design review findings):
 | recovery_abort_precharge, recovery_abort_hold: power-down current after EN falls at 0.6 us and 1.2 us, without the shaper's cells | at most 2 uA | 1.43 uA, 1.49 uA (ff_hot) | | met |
 | powerdown_lv, wakeup_lv, wakeup_lv_noload: most across an lv device | at most 1.32 V | 1.435 V, 1.488 V, 1.488 V (ff_hot) | 1.446 V, 1.597 V, 1.597 V (ff_hot) | pending |
 
-\* With the clock gate that samples PCLK 2 ns after CLK's falling edge (review finding H3): in the CI run of 3344ce4 PCLK started the stop at 1.2 V (tt) and 1.08 V (ss_cold) in the case with PCLK high, and the peaks and settling times of both cases read as in the CI run of 5edf4e7, in which that case still stopped with PCLK low.
+\* With the clock gate that samples PCLK 2 ns after CLK's falling edge (review finding H3): in the CI run of 4ad5578 PCLK started the stop at 1.2 V (tt) and 1.08 V (ss_cold) in the case with PCLK high, and the peaks and settling times of both cases read as in the CI run of 5edf4e7, in which that case still stopped with PCLK low.
 
 With the first gate driver layout the extracted core missed five rows that the schematic meets.
 The gate driver was the cause, through the wiring on its sensing nodes, and with its second
@@ -169,7 +170,7 @@ the smaller soft-start capacitor on VREFS: with 5 pF in place of 2.5 pF a loop r
 (same note).
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic and 401 to 646 kHz on the extracted core (CI run of 5edf4e7), inside the architecture's
+schematic and 401 to 646 kHz on the extracted core (CI run of 4ad5578), inside the architecture's
 300 to 800 kHz. The load-step run (`make load-step`: `signoff sim signoff/enkshapedpump.toml
 load_step --corner tt,ss_cold` on commit 40e7217, 2026-12-26, extracted core) gives 108.58 mV and
 2.85 us (up) and 105.34 mV and 2.97 us (down) at ss_cold, against a budget of 100 mV and 3 us,
@@ -187,21 +188,19 @@ f997147 and 27ca7b2, made on 2026-12-26 in two stops whose landing CI ran past i
 work, as recovered for the next checkout, is in commit 40e7217. Where a figure of theirs still stands, it
 was rerun on 40e7217 or later and came out the same.
 
-CI wall time: the last CI run here took 9,141 s (about 152 minutes) for `bash .ci/run` on a clean
-clone of commit 3344ce4 with an empty HOME, on 8 cores otherwise idle, begun at 13:35 UTC on
-2026-12-26: 8,337 s for the macro's spec rows and 559 s for its faults, 63,160 CPU s in its
-transistor runs (accuracy 22,500, recovery 9,100, regulation 8,700, loop 8,500, bias_start 5,500,
-wakeup 4,600). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending
+CI wall time: the last CI run here took 3,883 s (about 65 minutes) for `bash .ci/run` on a clean
+clone of commit 4ad5578 with an empty HOME, on 8 cores (AMD EPYC) otherwise idle, begun at 19:59 UTC
+on 2026-12-26: 3,514 s for the macro's spec rows and 270 s for its faults, 27,340 CPU s in its
+transistor runs (accuracy 9,066, recovery 4,019, loop 3,562, regulation 3,441, bias_start 2,379,
+wakeup 1,981). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending
 list and the planted faults caught, and SIGNOFF PASS for each drawn block, whose configurations run
-beside the macro's and had all passed 10 minutes after the CI run began. Against the CI run of 5edf4e7 (12,420 s for
-the macro's `signoff run`, 84,400 CPU s) the own rows now start longest run first and the accuracy
-window is 1 us (design failure "CI past its two hours"); the unchanged decks also took 10 to 30 %
-less CPU time, since this machine's speed varies from hour to hour (loop 8,496 against 9,903 CPU s). The
-landing CI runs of 5edf4e7 and 83ea2a6 stopped at their 7,200 s; the lock's runs alone take about
-2.6 hours here at the speed of the run of 5edf4e7, so the two hours hold only on a faster machine, and
-the specification's 30 minutes and the project's 75 are not met (pending item `ci_time`). CI prints
-the machine's cores first and a progress line every 10 minutes of the macro's runs, so that a run
-stopped from outside shows how far it got. The project's configuration doubles every time-out
+beside the macro's. The same decks took 9,141 s and 63,160 CPU s in the CI run of 3344ce4 on the
+machine of the session before (8 cores, Xeon at 2.0 GHz), and the landing CI runs of 5edf4e7, 83ea2a6
+and 27ca7b2 stopped at their 7,200 s: the last of them had 67 of the macro's runs finished after 100
+minutes, as many as the lock's rows hold (design failure "CI past its two hours"). So the two hours hold on a machine like this
+one, not on one like that; the specification's 30 minutes are not met (pending item `ci_time`). CI
+prints the machine's cores first and a progress line every 10 minutes of the macro's runs, so that a
+run stopped from outside shows how far it got. The project's configuration doubles every time-out
 (`patience = 2`), so that a slow machine meets the two hours before a run's minutes.
 
 ## Commands
