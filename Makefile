@@ -48,7 +48,7 @@ pytest:
 # and their log is printed after the macro's. Every 10 minutes a progress line gives the number of the
 # macro's run logs with a finished analysis (bias_start's runs hold two analyses, and count from the
 # first) and the ngspice processes running, so that a run stopped from outside still shows how far it
-# got; it judges nothing.
+# got; it judges nothing. Its sleep is ended with it, so that no process outlives the target.
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(SIGNOFF_CONFIGS))
 MACRO_RUNS := build/signoff/$(basename $(notdir $(CONFIG)))/spec
 signoff:
@@ -57,7 +57,8 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done ) > build/signoff_blocks.log 2>&1 & blocks=$$!; \
-	( start=$$(date +%s); while sleep 600 </dev/null >/dev/null 2>&1; do \
+	( trap 'kill $$nap 2>/dev/null; exit 0' TERM; nap=; start=$$(date +%s); \
+	  while sleep 600 </dev/null >/dev/null 2>&1 & nap=$$!; wait $$nap; do \
 		finished=$$(grep -l 'Total analysis time' $(MACRO_RUNS)/*/*/run.log 2>/dev/null | wc -l); \
 		running=$$(grep -lx ngspice /proc/[0-9]*/comm 2>/dev/null | wc -l); \
 		echo "progress: $$(( ($$(date +%s) - start) / 60 )) min, $$finished macro runs finished, $$running ngspice running, load $$(cut -d' ' -f1-3 /proc/loadavg)"; \
