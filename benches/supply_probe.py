@@ -114,13 +114,13 @@ def write_probed(text, source_name, instance, name=TOP):
     ports, elements, ammeters = probe(text, name)
     saves = " ".join(f"i(v.{instance}.{line.split()[0]})" for line in ammeters)
     lines = [f"* Written by benches/supply_probe.py from {source_name}: a 0 V ammeter on every block terminal on "
-             f"{', '.join(net.upper() for net in PROBED_NETS)}",
-             f".subckt {name}_probed {' '.join(ports)}",
+             f"{', '.join(net.upper() for net in PROBED_NETS)}, under the top's own name, so that a deck places it as the top",
+             f".subckt {name} {' '.join(ports)}",
              *elements,
              "",
              "* AMMETERS",
              *ammeters,
-             f".ends {name}_probed",
+             f".ends {name}",
              f".save {saves}",
              ""]
     return "\n".join(lines)

@@ -42,7 +42,7 @@ def test_probe_product_top():
     assert sorted(names) == sorted([
         "vam_xsu_vout", "vam_xsu_vdd", "vam_xota_vdd", "vam_xdiv_vsense", "vam_xgd_vout", "vam_xgd_vdd",
         "vam_xps_vdd", "vam_xps_vout", "vam_xco_vout", "vam_xss_vdd", "vam_xwv_vout", "vam_xws_vsense"])
-    assert ".subckt enkshapedpump_probed VDD VSS VOUT VSENSE VREF CLK EN SPREAD" in probed
+    assert ".subckt enkshapedpump VDD VSS VOUT VSENSE VREF CLK EN SPREAD" in probed
     assert "i(v.xdut.vam_xps_vout)" in probed
 
     # Every instance keeps its node count, and no instance is left on a supply net
