@@ -184,7 +184,7 @@ Supply current by block
 -----------------------
 
 The table gives the mean current that each block draws over the regulation window (8.1 to 24.1 us
-after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit 40e7217 on
+after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit b23b198 on
 2026-12-26, extracted core). Each block's supply pins sit behind 0 V ammeters in a copy of the top
 written from its netlist at run time. The current drawn from VOUT costs about twice as much at VDD,
 since the pump delivers it (note "Supply current by block"). The sums, 126.10 uA with no load and

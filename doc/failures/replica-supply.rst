@@ -59,5 +59,11 @@ stimulus instead of deriving it.
 Fix: the supply table's replicas have the same supply of their own (commit fa5c05c, which did not
 land; its work is in commit 40e7217), its rows "Testbench threshold references" and the source with
 them are gone, and ``make supply-table`` (runs of commit 40e7217, tt, extracted core) gives 94.29 and 297.40 uA from the VDD source, and 126.10
-and 329.20 uA with the shaper, which are regulation's figures in the CI run of commit 3344ce4. The
-deck still retypes regulation's stimulus.
+and 329.20 uA with the shaper, which are regulation's figures in the CI run of commit 3344ce4.
+
+Since commit b23b198 the two decks no longer retype it: regulation and the supply table include one
+file for the circuit around the macro (``benches/regulation_circuit.spice``: supply, inputs, the
+macro, its load and the threshold replicas), and the probed top keeps the top's name, so that the
+same lines place it. ``make supply-table`` on that commit gave the same table, and regulation at tt
+(``signoff sim signoff/enkshapedpump.toml regulation --corner tt``) printed every figure as in the
+CI run of 4ad5578.
