@@ -277,20 +277,31 @@ def print_parameters(p):
 
 
 # TRANSISTOR REGULATION
+def deck_includes(text, top):
+    """A deck's lines with its includes made absolute: the top to the given file, benches/ to the project's."""
+    body = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise BenchError(f"include line '{line}' is not one file")
+            if words[1] == "cells/enkshapedpump.spice":
+                line = f".include {top}"
+            elif words[1].startswith("benches/") and (ROOT / words[1]).is_file():
+                line = f".include {ROOT / words[1]}"
+            else:
+                raise BenchError(f"include {words[1]} is neither the top nor a file under benches/")
+        body.append(line)
+    return body
+
+
 def regulation_deck(run):
     """The regulation testbench with this corner's header and netlist, and the top with $ROOT filled in."""
     top = (ROOT / "cells" / "enkshapedpump.spice").read_text().replace("$ROOT", str(ROOT))
     (run / "enkshapedpump_top.spice").write_text(top)
-    lines = (ROOT / "benches" / "regulation.sp").read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.strip() == ".include cells/enkshapedpump.spice":
-            line = f".include {run / 'enkshapedpump_top.spice'}"
-        elif line.strip() == ".include benches/tb_parts.spice":
-            line = f".include {ROOT / 'benches' / 'tb_parts.spice'}"
-        body.append(line)
+    lines = deck_includes((ROOT / "benches" / "regulation.sp").read_text(), run / "enkshapedpump_top.spice")
     head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    return "\n".join(head + body) + "\n"
+    return "\n".join(head + lines[1:]) + "\n"
 
 
 def first_rise(time, pclk, vdd):

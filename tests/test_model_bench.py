@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from benches.model_bench import BenchError, aligned, capacitors, subcircuits
+from benches.model_bench import ROOT, BenchError, aligned, capacitors, deck_includes, subcircuits
 
 NETLIST = """* two blocks
 .subckt pump_switches VDD VSS VOUT
@@ -30,3 +32,25 @@ def test_capacitors_missing():
                                                      (312.4e-9, 312.5e-9, 0.0)])
 def test_aligned_in_whole_cycles(reference, model, shift):
     assert aligned(reference, model, 25e-9) == pytest.approx(shift, abs=1e-15)
+
+
+# REGULATION DECK
+def test_regulation_deck_includes_resolve_to_files(tmp_path):
+    top = tmp_path / "top.spice"
+    lines = deck_includes((ROOT / "benches" / "regulation.sp").read_text(), top)
+    includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    # the top, the testbench parts and regulation's circuit, each by an absolute path
+    assert includes[0] == str(top)
+    assert str(ROOT / "benches" / "regulation_circuit.spice") in includes
+    assert str(ROOT / "benches" / "tb_parts.spice") in includes
+    assert all(Path(name).is_absolute() for name in includes)
+    assert all(Path(name).is_file() for name in includes[1:])
+
+
+def test_regulation_deck_refuses_an_unknown_include(tmp_path):
+    with pytest.raises(BenchError, match="neither the top"):
+        deck_includes("title\n.include other/parts.spice\n", tmp_path / "top.spice")
+    with pytest.raises(BenchError, match="neither the top"):
+        deck_includes("title\n.include benches/missing_file.spice\n", tmp_path / "top.spice")
+    with pytest.raises(BenchError, match="not one file"):
+        deck_includes("title\n.include\n", tmp_path / "top.spice")
