@@ -67,3 +67,7 @@ with a finished analysis (accuracy 48, recovery 12, loop 6, regulation 5, wake-u
 power-down 3, sequence 3, shaper_wake 2); the model bench writes no such log. Nothing in the design
 or the decks changed for it: the two hours are met on such a machine and not on the one of the
 landing log, and the specification's 30 minutes on neither (pending item ``ci_time``).
+
+The CI run of commit 3698ce4 (begun at 22:38 UTC, the same machine, otherwise idle) took 3,880 s, with
+every figure as in that of 4ad5578; its configuration differs only in the deck's shared regulation
+circuit (note "Model bench without regulation's circuit") and the progress loop's end.

@@ -188,12 +188,13 @@ f997147 and 27ca7b2, made on 2026-12-26 in two stops whose landing CI ran past i
 work, as recovered for the next checkout, is in commit 40e7217. Where a figure of theirs still stands, it
 was rerun on 40e7217 or later and came out the same.
 
-CI wall time: the last CI run here took 3,883 s (about 65 minutes) for `bash .ci/run` on a clean
-clone of commit 4ad5578 with an empty HOME, on 8 cores (AMD EPYC) otherwise idle, begun at 19:59 UTC
-on 2026-12-26: 3,514 s for the macro's spec rows and 270 s for its faults, 27,340 CPU s in its
-transistor runs (accuracy 9,066, recovery 4,019, loop 3,562, regulation 3,441, bias_start 2,379,
-wakeup 1,981). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending
-list and the planted faults caught, and SIGNOFF PASS for each drawn block, whose configurations run
+CI wall time: the last CI run here took 3,880 s (about 65 minutes) for `bash .ci/run` on a clean
+clone of commit 3698ce4 with an empty HOME, on 8 cores (AMD EPYC) otherwise idle, begun at 22:38 UTC
+on 2026-12-26: 3,509 s for the macro's spec rows and 277 s for its faults, 27,460 CPU s in its
+transistor runs (accuracy 9,390, recovery 4,092, regulation 3,493, loop 3,239, bias_start 2,278,
+wakeup 2,017). Every figure equals that of the CI run of 4ad5578 (3,883 s). Its verdicts were SIGNOFF
+OPEN for the macro, with every failed item on the pending list and the planted faults caught, and
+SIGNOFF PASS for each drawn block, whose configurations run
 beside the macro's. The same decks took 9,141 s and 63,160 CPU s in the CI run of 3344ce4 on the
 machine of the session before (8 cores, Xeon at 2.0 GHz), and the landing CI runs of 5edf4e7, 83ea2a6
 and 27ca7b2 stopped at their 7,200 s: the last of them had 67 of the macro's runs finished after 100
