@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/enkshapedpump.toml
 export TMPDIR := /tmp
 
-.PHONY: all build gds netlists pictures test pytest signoff pending load-step crossings model-check model-compare clean
+.PHONY: all build gds netlists pictures test wide-space pytest signoff pending load-step crossings model-check model-compare clean
 
 all: build
 	signoff sim $(CONFIG) regulation --corner tt
@@ -12,7 +12,7 @@ build: shaper gds netlists
 include rtl/shaper.mk
 
 # The shaper's self-check runs inside signoff, as the bench shaper_bench
-test: build pytest signoff pending
+test: build wide-space pytest signoff pending
 
 # LAYOUT
 # The kit's PCell library writes its code to fixed files under /tmp as it loads, so the scripts run one at a time.
@@ -35,6 +35,11 @@ netlists: gds
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
 		python3 layout/merge_fingers.py build/extracted/$$cell.spice build/netlist/$$cell.spice || exit 1; \
 	done
+
+# The kit's space rules beside wide metal lines, between separate shapes: the kit's deck, as signoff
+# runs it, does not report them there (layout/wide_space.py). A marker fails the target.
+wide-space: gds
+	python3 layout/wide_space.py $(DRAWN:%=build/gds/%.gds)
 
 # The layout pictures in doc/ are written by this target
 pictures: gds

@@ -207,12 +207,13 @@ run stopped from outside shows how far it got. The project's configuration doubl
 ## Commands
 
     make          # builds the shaper, runs the regulation testbench at tt and prints its figures
-    make test     # what CI runs: build, pytest, signoff run on each configuration, pending list
+    make test     # what CI runs: build, the wide-line space check, pytest, signoff run on each configuration, pending list
     make load-step  # recorded run: the load stepped 0 to 100 uA and back at tt and ss_cold
     make crossings  # recorded run: block testbenches at the crossings of the ranges (doc/crossings.rst)
     make gds        # the drawn blocks' GDS, from layout/*.py
     make netlists   # their extracted netlists, fingers merged
     make pictures   # the layout pictures in doc/
+    make wide-space # the kit's space rules beside wide metal lines, on the drawn blocks' GDS
     make model-check    # the model's own row on a short record, about a minute
     make model-compare  # recorded run: model against transistors over one round with either clock (doc/model.rst)
     make shaper-check   # the shaper's bench alone (it also runs in signoff as shaper_bench)
@@ -236,7 +237,7 @@ prints.
 - `measure/`: the Python measurements, tested by `tests/`.
 - `signoff/`: the configuration, the copy of the locked limits, the pending list, and one
   configuration for each drawn block.
-- `layout/`: the layout scripts, the picture writer and the finger merger.
+- `layout/`: the layout scripts, the picture writer, the finger merger and the wide-line space check.
 - `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
 - `doc/layout_*.rst`, `doc/layout_*.png`: each drawn block's layout.
 - `benches/crossings.toml`: the crossing corners for `make crossings`, outside CI.
