@@ -34,6 +34,9 @@ Vt09 t08 t09 sin(0 2m 2071.429k)
 Vt10 t09 vsense sin(0 2m 2928.571k)
 
 .save v(vout) v(vsense)
+* A tenth of the default relative tolerance: with the default, the run at ff_hot and 100 uA stopped
+* 1.28 us in as M2's sense chain switched (design failure "Timestep too small in long runs").
+.option reltol=1e-4
 
 .control
 set wr_singlescale

@@ -314,3 +314,9 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - The gate samples PCLK 2 ns after CLK's falling edge. PCLK now starts the stop high; the
        macro's reset takes it low.
      - Rows ``recovery_clock_low_state``, ``recovery_clock_high_state`` and the recovery rows.
+   * - H4
+     - minor
+     - Two wide Metal3 VDD straps in pump_switches faced wide straps 0.4 um away over 11 um (M3.f);
+       the kit's deck missed it.
+     - Each VDD strap ends 9.5 um past its device's edge.
+     - ``make wide-space`` in CI; planted ``vdd_strap_run.patch``.

@@ -50,7 +50,9 @@ post-processed by ``benches/gate_driver_post.py``), at least 1 ns.
 
 The run ``signoff run signoff/gate_driver.toml`` of 2026-12-24 passed: DRC clean, LVS matched, area
 7140.7 um2 (5825.5 um2 before the placement was redone, the difference being XCB2 beside XCB1
-rather than above it). ``driver_bbm`` on the extracted netlist:
+rather than above it). ``make wide-space`` (the kit's space rules beside wide metal lines, between
+separate shapes, which the kit's deck does not report there) gave 0 markers on 2026-12-28, on
+the layout as drawn now. ``driver_bbm`` on the extracted netlist:
 
 ======== ===========
 Corner   driver_bbm

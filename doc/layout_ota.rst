@@ -41,7 +41,9 @@ Verification
 
 The run ``signoff run signoff/ota.toml`` of 2026-12-24 with the anti-windup clamp passed: DRC
 clean, LVS 100 devices and 8 ports matched, area 19909 um2, and ``offset`` met at tt, ss_cold and
-ff_hot on the extracted netlist (0.16 to 0.57 mV).
+ff_hot on the extracted netlist (0.16 to 0.57 mV). ``make wide-space`` (the kit's space rules beside
+wide metal lines, between separate shapes, which the kit's deck does not report there) gave 0 markers
+on 2026-12-28, on the layout as drawn now.
 The same testbench at tt gives a larger VG kick at RUN on the extracted netlist than on the
 schematic (16.0 mV against 7.4 mV), and the bias-good flag 0.18 us later (0.67 us against
 0.49 us); both figures are the block's alone.

@@ -25,7 +25,10 @@ one row under the two capacitors, with the pins and the supply rails below it:
 Each MOS has its source and drain strips sorted onto two Metal2 bands over the fingers, the net
 that leaves upwards on the upper band, and a poly bar with a Metal1/Metal2 strip on the side of
 its gate pin. Metal3 straps take each band up to the stacks or down to the rails and pins. MW2's
-gate is CT, so its poly bar is on top.
+gate is CT, so its poly bar is on top. The two bands of a device are 0.4 um apart, and so are the
+straps on them. Where both are wider than 10 um, as MPP's VDD and VDRV straps and M1's VDD and CT
+straps are, they face each other over at most 9.5 um: each VDD strap ends 9.5 um past its
+device's left edge (M3.f allows 0.4 um there only over a run of 10 um or less).
 
 .. list-table:: Pins
    :header-rows: 1
@@ -83,8 +86,14 @@ next), holds VOUT at 1.8 V through 10 Ohm with 300 pF, feeds VDD through 0.5 Ohm
 from a diode finger at a fortieth of 115 uA. The limit is the 40 mV that the headroom budget gives
 M1 and M3.
 
-Results of ``signoff run signoff/pump_switches.toml`` on 2026-12-24 (SIGNOFF PASS), on the extracted
-layout:
+The kit's deck writes its space rules beside wide metal lines (M1.e, M1.f, M2 to M5 .e and .f,
+TM2.bR) as the separation of a layer from its own wide part, with shielding, and so does not report
+them between separate shapes. ``make wide-space`` checks those rules between separate shapes with
+``layout/wide_space.py``, without shielding and with the values of the kit's rule table, on all three
+drawn blocks; it runs in ``make test``, and a marker fails CI.
+
+Results of ``signoff run signoff/pump_switches.toml`` and ``make wide-space`` on 2026-12-28 (SIGNOFF
+PASS; 0 markers), on the layout as drawn now and its extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +102,14 @@ layout:
      - Result
    * - DRC (kit deck, main and maximal rules)
      - no violation
+   * - Space beside wide metal lines (``make wide-space``)
+     - 0 markers
    * - LVS (Magic and netgen)
      - circuits match uniquely
    * - Area
      - ``pump_switches.area_um2`` = 136035
    * - Wiring capacitance
-     - ``pump_switches.wiring_fF`` = 1049.3
+     - ``pump_switches.wiring_fF`` = 1048.3
    * - ``charge_shortfall``, extracted
      - 0.072 mV (tt), 0.021 mV (ss_cold), 0.182 mV (ff_hot)
 

@@ -241,9 +241,12 @@ for shape in vss:
     join(VIA3, shape, VSS_RAIL)
 
 # VDD
+# MPP's and M1's VDD straps are over 10 um wide and sit 0.4 um (the bands' gap) below their device's
+# VDRV or CT strap, which is wide too; so each runs at most 9.5 um beside it (M3.f: 0.6 um space
+# between wide lines over a run of more than 10 um).
 vdd = [
-    strap("VDD", 127.4, 142.0, VDD_RAIL[1], mpp.bands["VDD"][3], mpp.bands["VDD"]),
-    strap("VDD", 184.0, 195.0, VDD_RAIL[1], m1.bands["VDD"][3], m1.bands["VDD"]),
+    strap("VDD", 127.4, mpp.x0 + 9.5, VDD_RAIL[1], mpp.bands["VDD"][3], mpp.bands["VDD"]),
+    strap("VDD", m1.x0, m1.x0 + 9.5, VDD_RAIL[1], m1.bands["VDD"][3], m1.bands["VDD"]),
 ]
 for tie in (tap_a, tap_b):
     pad = box(METAL2, tie[0], tie[1], tie[2], tie[3])

@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 
@@ -137,3 +138,22 @@ def test_the_command_fails_without_the_kit_or_an_input(tmp_path):
     assert subprocess.run([sys.executable, script], capture_output=True).returncode == 2
     missing = str(tmp_path / "missing.gds")
     assert subprocess.run([sys.executable, script, missing], capture_output=True).returncode == 2
+
+
+def test_the_planted_strap_run_in_pump_switches_is_reported(tmp_path):
+    """The deliberate test bug tests/faults/vdd_strap_run.patch, on a copy of the layout script."""
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with the klayout module"
+    copy = tmp_path / "layout"
+    copy.mkdir()
+    shutil.copy(os.path.join(ROOT, "layout", "pump_switches.py"), copy)
+    subprocess.run(["git", "apply", "-p1", os.path.join(ROOT, "tests", "faults", "vdd_strap_run.patch")],
+                   cwd=tmp_path, check=True)
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
+    planted = tmp_path / "planted.gds"
+    subprocess.run([python, str(copy / "pump_switches.py"), str(planted)], env=env, check=True,
+                   capture_output=True)
+    total, lines = check([str(planted)], KIT_TABLE)
+    found = [line for line in lines if line.startswith("  pump_switches M3.f at")]
+    assert total == 2 and len(found) == 2
+    assert "(136.500, 21.500)" in found[0] and "23.500)" in found[1]

@@ -33,3 +33,10 @@ Seen again in ``shaper_wake`` (the shaper's 201 cells on transistors, waking): w
 200 ps the run stopped at 0.26 us (ff_hot) and 0.33 us (ss_cold), and with 100 ps at 0.48 us (ff_hot),
 each at a PCLK edge. That deck alone sets ``reltol=1e-4`` beside the 100 ps limit and runs through in
 about 300 CPU s a corner; 50 ps steps also ran through, in 460 s.
+
+Seen again in ``loop`` at ff_hot and 100 uA, in a CI run of 2026-12-27 on another machine (8 cores
+of Xeon), after the pump_switches straps were shortened (note "Metal3 too close beside the wide VDD straps of
+pump_switches"; the extracted netlist changed by under 0.6 fF a net pair): the run stopped 1.28 us
+in, with 200 ps steps, as M2's sense chain (M2ON, M2OFF, M2SEEN) switched. On a copy cut to 1.29 us,
+``trtol = 1`` stopped at the same instant, and ``reltol = 1e-4`` and a 150 ps step limit both ran
+through. The loop deck now sets ``reltol = 1e-4`` too.

@@ -60,9 +60,13 @@ window held levels 4 to 11 only.
 with `signoff extract` (capacitance only) and merges Magic's separate fingers back into one device
 each (`layout/merge_fingers.py`), which the macro's configuration simulates. Each drawn block also
 has a configuration of its own, of kind analog (`signoff/BLOCK.toml`): DRC with the kit's deck, LVS,
-extraction, and one row on the block alone (`charge_shortfall`, `driver_bbm`, `offset`). In the
-runs `signoff run signoff/BLOCK.toml` of 2026-12-24 all three passed. The pictures in `doc/` are
-written by `make pictures`.
+extraction, and one row on the block alone (`charge_shortfall`, `driver_bbm`, `offset`). In the runs
+`signoff run signoff/BLOCK.toml` of 2026-12-24 all three passed, and so did pump_switches, as drawn
+now, in that of 2026-12-28. The kit's deck does not report its space rules beside wide metal lines
+(M1.e, M1.f, M2 to M5 .e and .f, TM2.bR) between separate shapes, since it checks them with
+shielding against the layer's own wide part; `make wide-space` (`layout/wide_space.py`, in `make
+test`) checks them there on all three blocks, and a marker fails CI. On 2026-12-28 it gave 0 markers
+on the three blocks as drawn now. The pictures in `doc/` are written by `make pictures`.
 
 The shaper is placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`flow/flow.sh`,
 `flow/config.mk`, `flow/constraint.sdc`), inside the command bench `shaper_flow`. The bench times
@@ -238,7 +242,8 @@ prints.
 - `signoff/`: the configuration, the copy of the locked limits, the pending list, and one
   configuration for each drawn block.
 - `layout/`: the layout scripts, the picture writer, the finger merger and the wide-line space check.
-- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
+- `tests/faults/`: the planted faults, each a patch applied to a copy: by signoff, and
+  `vdd_strap_run.patch` by `tests/test_wide_space.py`.
 - `doc/layout_*.rst`, `doc/layout_*.png`: each drawn block's layout.
 - `benches/crossings.toml`: the crossing corners for `make crossings`, outside CI.
 - `doc/crossings.rst`: the results of `make crossings`.
