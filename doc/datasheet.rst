@@ -122,7 +122,7 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
      - model, 13 rounds, tt
    * - Efficiency at 100 uA, 1.2 V
      - at least 45 %
-     - 45.62 % (tt)
+     - 45.63 % (tt)
      - extracted core
    * - Supply current with no load
      - at most 160 uA
@@ -142,7 +142,7 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
      - extracted core
    * - Loop crossover
      - (budget 300 to 800 kHz)
-     - 401 to 646 kHz
+     - 400 to 646 kHz
      - extracted core
    * - Reference start-up after EN and after a slow VDD ramp
      - at most 2 us
@@ -163,7 +163,7 @@ kit's standard-cell transistors in power-down. The figure is the worst of the co
    * - Load step 0 to 100 uA and back in 10 ns: excursion, settling to 1 %
      - (budget 100 mV, 3 us)
      - 108.6 mV, 2.97 us (ss_cold)
-     - extracted core, ``make load-step`` on commit 40e7217, 2026-12-26
+     - extracted core, ``make load-step`` on the circuits of commit 0e77993, 2026-12-28
 
 The rows of the project's own configuration (break-before-make, the EN filter, the start-up
 sequences, the supply ramp, the shaper's wake-up) are listed in the README with their figures.
@@ -184,11 +184,11 @@ Supply current by block
 -----------------------
 
 The table gives the mean current that each block draws over the regulation window (8.1 to 24.1 us
-after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit b23b198 on
-2026-12-26, extracted core). Each block's supply pins sit behind 0 V ammeters in a copy of the top
+after EN) at tt with the spread clock, from ``make supply-table`` (runs of commit 0e77993 on
+2026-12-28, extracted core). Each block's supply pins sit behind 0 V ammeters in a copy of the top
 written from its netlist at run time. The current drawn from VOUT costs about twice as much at VDD,
-since the pump delivers it (note "Supply current by block"). The sums, 126.10 uA with no load and
-329.21 uA at 100 uA, agree with regulation's 126.10 uA and 329.20 uA (CI run of commit 4ad5578).
+since the pump delivers it (note "Supply current by block"). The sums, 126.07 uA with no load and
+329.13 uA at 100 uA, agree with regulation's 126.06 uA and 329.13 uA (CI run of commit 0e77993).
 
 .. list-table::
    :header-rows: 1
@@ -215,19 +215,19 @@ since the pump delivers it (note "Supply current by block"). The sums, 126.10 uA
      -
      - 2.54
    * - gate_driver
-     - 13.73
-     - 19.72
-     - 13.66
-     - 19.66
+     - 13.72
+     - 19.70
+     - 13.59
+     - 19.65
    * - pump_switches
-     - 59.59
-     - delivers 25.44
-     - 260.11
-     - delivers 125.17
+     - 59.57
+     - delivers 25.43
+     - 260.10
+     - delivers 125.24
    * - shaper_supply
      - 1.10
      -
-     - 1.09
+     - 1.10
      -
    * - shaper, routed (OpenSTA)
      - 31.81
@@ -235,9 +235,9 @@ since the pump delivers it (note "Supply current by block"). The sums, 126.10 uA
      - 31.81
      -
    * - Whole macro (sum)
-     - 126.10
+     - 126.07
      -
-     - 329.21
+     - 329.13
      -
 
 The shaper's RTL draws nothing in d_cosim, so its row is OpenSTA's figure for the routed block with
@@ -285,23 +285,23 @@ Area
 Curves
 ------
 
-Wake-up at tt with 100 uA (bench ``wakeup``, CI run of commit 4ad5578, extracted core):
+Wake-up at tt with 100 uA (bench ``wakeup``, CI run of commit 0e77993, extracted core):
 
 .. image:: datasheet_wakeup.png
 
 Loop gain at tt with no load and 100 uA, from the multi-tone injection of bench ``loop`` (CI run of
-commit 4ad5578, extracted core):
+commit 0e77993, extracted core):
 
 .. image:: datasheet_loop.png
 
 Load step from 0 to 100 uA and back in 10 ns at tt and ss_cold (``signoff sim
-signoff/enkshapedpump.toml load_step --corner tt,ss_cold`` on commit 40e7217, 2026-12-26, extracted
-core):
+signoff/enkshapedpump.toml load_step --corner tt,ss_cold`` on 2026-12-28, on the circuits of commit
+0e77993, extracted core):
 
 .. image:: datasheet_load_step.png
 
 Recovery from a lost output with EN high: CLK stopped for 8 us with PCLK low or high, and 300 uA for
-4 us, at tt and ss_cold (bench ``recovery``, CI run of commit 4ad5578, extracted core).
+4 us, at tt and ss_cold (bench ``recovery``, CI run of commit 0e77993, extracted core).
 With PCLK high the macro's lost-output reset takes PCLK low within the stop, so both stops recover
 alike:
 
@@ -321,7 +321,7 @@ Limitations
   power-down, against 1.32 V, mostly as switching gates overshoot their rails through their own
   gate-drain capacitance.
 - The load step misses its excursion budget at ss_cold (108.6 mV against 100 mV).
-- The efficiency at tt is 45.62 %, 0.62 points above its limit, where the plan keeps 1.5 points of
+- The efficiency at tt is 45.63 %, 0.63 points above its limit, where the plan keeps 1.5 points of
   margin. The routed shaper alone draws 31.8 uA.
 - The slow supply ramp with EN high has run with the shaper as RTL only, not on the kit's cells.
 - The tone figures are power averages. With a max-hold trace of the same bandwidth the spread

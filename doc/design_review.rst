@@ -189,8 +189,8 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
      - Shorter settling (F4), shorter accuracy, regulation and loop windows. No cheaper cure for
        the 200 ps step limit was found (design failure "Cost of the 200 ps step limit"). The own
        rows stand longest run first and the accuracy window is 1 us (design failure "CI past its
-       two hours"). The CI run of 4ad5578 took 65 minutes on 8 EPYC cores; in the last landing run,
-       stopped at two hours, the lock's runs alone took about 100 minutes.
+       two hours"). The CI run of 0e77993 took 114 minutes on 8 EPYC cores; on 8 Xeon cores a CI
+       run of the same circuits took 160 minutes, its lock's runs alone about 110.
      - CI wall time in the README; every testbench prints ``cpu_s``. Still above 30 minutes, so
        ``ci_time`` stays on the pending list.
    * - F8
@@ -287,7 +287,7 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
        netlist.
      - The shaper's power from the routed block, and 1.5 points of margin.
      - Bench ``shaper_flow`` prints the routed block's current, 31.8 uA at typical against 27.1 uA
-       from the unrouted netlist, and the supply rows add it. The efficiency at tt is 0.62 points
+       from the unrouted netlist, and the supply rows add it. The efficiency at tt is 0.63 points
        above its limit (note "Efficiency margin"): ``routed_power`` on the pending list.
    * - G6
      - serious
@@ -305,7 +305,7 @@ column are rows of ``signoff/enkshapedpump.toml``; a row that is not met yet sta
    * - H2
      - serious
      - The testbench load sank 101.7 uA, so efficiency read 45.20 %; at 100 uA it was 44.91 %.
-     - Cascode load; bleeder twice as long: 45.62 %.
+     - Cascode load; bleeder twice as long: 45.63 %.
      - Rows ``load_current``, ``load_current_ss_hot`` and ``efficiency``.
    * - H3
      - serious

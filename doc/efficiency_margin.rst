@@ -56,7 +56,9 @@ reset's divider also made twice as long the gain is 0.14 points more, but that l
 between these two runs most likely comes from the spread of the multi-tone measurement rather than
 from the loop; either way the no-load margin at ff_hot sits within that spread of its limit.
 
-The efficiency at tt is thus 0.62 points above its limit, short of the plan's 1.5 points. The rest
+With the design as it is now the efficiency at tt is 45.63 %, 0.63 points above its limit (CI run of
+0e77993, whose pump_switches straps differ from those of the trials above), short of the plan's 1.5
+points. The rest
 has to come from the clamp's leak, the gate driver's current from VOUT or the shaper's clock power,
 and each such change needs the loop at every corner and load, so it waits for the loop's next
 design pass.

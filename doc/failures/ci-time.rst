@@ -71,3 +71,67 @@ landing log, and the specification's 30 minutes on neither (pending item ``ci_ti
 The CI run of commit 3698ce4 (begun at 22:38 UTC, the same machine, otherwise idle) took 3,880 s, with
 every figure as in that of 4ad5578; its configuration differs only in the deck's shared regulation
 circuit (note "Model bench without regulation's circuit") and the progress loop's end.
+
+The commits db1f518, 11a6e92 and 8b13a71 named below did not land. Their circuits and decks are
+those of commit 0e77993 of main, except that db1f518's loop deck had not yet the tighter tolerance
+(note "Timestep too small in long runs").
+
+The CI run of commit db1f518 (2026-12-27, begun at 09:25 UTC, clean clone, empty HOME, 8 cores of
+Xeon at 2.0 GHz otherwise idle) took 9,373 s: 8,627 s for the macro's rows and 523 s for its faults,
+with 64,790 CPU s in the transistor runs, near the 63,160 s of the CI run of 3344ce4. Its progress
+lines read 0 runs finished after 10 minutes, 10 after 30, 40 after 60, 61 after 100 and 87 after
+150. On this kind of machine CI runs past its two hours.
+
+The landing CI of commit 11a6e92 (the work of issue 25 and the loop deck's tighter tolerance) was
+stopped at its 7,200 s too. Its progress lines read 5 of the macro's runs finished after 10 minutes,
+50 after 60 and 60 after 100 and 110, and its pytest took 21.48 s, against 21.50 s in the CI run of
+db1f518 here.
+
+The CI run of 11a6e92 here (2026-12-27, begun at 15:51 UTC, clean clone, empty HOME, 8 cores of Xeon
+at 2.0 GHz otherwise idle) took 9,613 s: 8,908 s for the macro's rows and 492 s for its faults, with
+67,970 CPU s in the transistor runs. Every run ran through. The verdict was SIGNOFF OPEN on the three
+lv rows alone, the faults were caught, and each drawn block gave SIGNOFF PASS. The loop's six runs
+took 1,814 to 1,951 CPU s each.
+
+The runs that the lock's rows need took about 53,000 of those CPU s:
+
+===============================  ======  ========
+Bench                            Runs    CPU s
+===============================  ======  ========
+accuracy                         48      22,677
+loop                             6       11,184
+regulation                       4       6,642
+bias_start                       3       5,370
+wake-up, 100 uA                  3       3,123
+power-down                       3       2,427
+model, transistor regulation     1       1,482
+===============================  ======  ========
+
+That is about 110 minutes on eight cores before the build and the faults, so on this machine the two
+hours cannot be met with the present decks whatever the project's own rows cost.
+
+Checks on the same machine, otherwise idle, on copies of the accuracy deck at tt, 100 uA, sample 1,
+as the CI run of db1f518 wrote it (its netlist is the same as in the CI run of 11a6e92; extracted
+core):
+
+- The whole 6.1 us alone took 371 s and gave 1.802479 V, as in the CI run of db1f518, where that run
+  took 594 s with eight runs at once. It took 446 s in the CI run of 11a6e92.
+- Cut to 1.5 us, it took 66 s alone at one time and 81 s alone half an hour later, and 82 to 89 s as
+  one of eight at once, so the machine's own speed moves by about a quarter from hour to hour.
+- glibc's huge pages for ngspice's heap (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) gave 88 to 94 s
+  as one of eight, no gain.
+- The ngspice runs of CI run one thread each. signoff's start-up file sets ``num_threads=1``, as
+  its notes say, and powerdown's post-processing runs its shaper deck with that file. The model
+  bench writes a start-up file of its own, which sets it too. A copy started with the kit's
+  start-up file runs two OpenMP threads, and eight such copies at once took 446 to 451 s each,
+  five times as long.
+
+The CI run of commit 0e77993 (2026-12-28, begun at 04:12 UTC, clean clone, empty HOME, 8 cores of
+AMD EPYC) took 6,829 s: 6,264 s for the macro's rows and 408 s for its faults, with 47,630 CPU s in
+the transistor runs. The machine was otherwise idle until about 05:58 UTC, after which up to 17
+ngspice runs of loop trials ran beside the last spec runs and the faults. Per run, the decks took
+1.4 to 1.7 times as long as in the CI run of 3698ce4 on the EPYC machine of 2026-12-26 (accuracy
+15,600 against 9,390 CPU s, regulation 5,030 against 3,490), and the loop, with its tighter
+tolerance, 9,960 against 3,240. Its progress lines read 10 of the macro's runs finished after 10
+minutes, 34 after 30, 57 after 50 and 67 after 80. The verdict was SIGNOFF OPEN on the three lv rows
+alone, the faults were caught, and each drawn block gave SIGNOFF PASS.

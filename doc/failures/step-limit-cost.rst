@@ -126,3 +126,46 @@ recovery event 2 at ss_cold, bias_start at ff_hot, sequence at ss_cold). Recover
 with "Timestep too small" 1.769 us into its wake-up, so the others were stopped too and the 200 ps
 limit stays. A fifth off the decks would not have brought the CI run within its two hours either
 (pending item ``ci_time``).
+
+Integration method and a 1 ns limit on the Xeon machine
+-------------------------------------------------------
+
+On 2026-12-27 (8 cores of Xeon at 2.0 GHz, where the CI run of 11a6e92, a commit that did not land
+and whose circuits and decks are those of 0e77993, took 9,613 s), copies of the accuracy deck
+(sample 1, 6.1 us, its own ``chgtol=3e-14 xtrtol=7``, extracted core) ran eight at a time:
+
+==============================  ===============  ========  ===============  ========
+Method, step limit              tt 100 uA CPU s  Mean (V)  ss_cold 0 CPU s  Mean (V)
+==============================  ===============  ========  ===============  ========
+Gear, 200 ps (as in the decks)  418              1.802479  405              1.810081
+Gear, 1 ns                      339              1.802451  297              1.810040
+Gear, 1 ns, ``reltol=2e-3``     263              1.802454  stopped 3.11 us
+trapezoidal, 1 ns               231              1.802518  242              1.810067
+==============================  ===============  ========  ===============  ========
+
+The trapezoidal rule with 1 ns takes about 45 % less time with means within 40 uV; on the CPU times
+of the CI run of 11a6e92 that would bring CI within two hours on this machine, which Gear with 1 ns,
+about a fifth less, would not. Each was
+then given to whole benches through the configuration (``chgtol=3e-14 xtrtol=7`` for every deck, the
+loop deck without its ``reltol=1e-4``), with ``signoff sim``:
+
+- trapezoidal, 1 ns: loop stopped at tt 100 uA (9.16 us), ss_cold 100 uA (14.8 us) and tt no load
+  (14.0 us), and recovery event 1 at ss_cold at 4.33 us, where G1, POR and the precharge nodes
+  alternated from one time point to the next (trapezoidal ringing);
+- trapezoidal damped with ``xmu=0.3``: loop stopped at tt 100 uA (2.06 us, the same instant on a
+  repeat), ss_cold 100 uA (9.40 us) and ss_cold no load (4.40 us);
+- ``xmu=0.1``: loop stopped at tt 100 uA, ff_hot 100 uA, ss_cold and ff_hot no load (4.49 to 5.47 us),
+  and recovery event 1 at ss_cold at 2.69 us;
+- trapezoidal damped with ``xmu=0.3``, 500 ps: loop stopped at ss_cold 100 uA (3.31 us), and recovery
+  event 1 at ss_cold at 14.8 us;
+- Gear, 1 ns: loop stopped at tt 100 uA (3.43 us), ss_cold no load (1.77 us, as G2 fell and M2's sense
+  chain switched) and ff_hot no load (4.62 us).
+
+- with ``xtrtol=30`` in place of 7, Gear with 1 ns: loop at tt and ss_cold, 100 uA (3.78 and 5.41 us),
+  and recovery event 2 at ss_cold (15.7 us); the trapezoidal rule with 1 ns: loop at tt 100 uA, tt
+  and ss_cold no load (1.93 to 8.40 us), and recovery events 1 and 2 at ss_cold (3.49 and 4.54 us).
+
+Each stop reads "timestep too small ... cause unrecorded". The one at ss_cold with no load and Gear
+comes at the same instant with ``itl4=100``, so it is not the iteration limit. The runs that had not stopped were ended
+once a setting had stopped, so none of these settings was run through a whole bench. The decks keep
+Gear and 200 ps.

@@ -40,3 +40,12 @@ pump_switches"; the extracted netlist changed by under 0.6 fF a net pair): the r
 in, with 200 ps steps, as M2's sense chain (M2ON, M2OFF, M2SEEN) switched. On a copy cut to 1.29 us,
 ``trtol = 1`` stopped at the same instant, and ``reltol = 1e-4`` and a 150 ps step limit both ran
 through. The loop deck now sets ``reltol = 1e-4`` too.
+
+On 2026-12-28 (8 cores of AMD EPYC) the loop run at ff_hot and 100 uA without that tolerance stopped
+at 1.282 us here too. Copies cut to 3 us with ``reltol = 3e-4``, ``2e-4`` or a 150 ps step limit ran
+through. ``signoff sim`` of the whole loop bench with the 150 ps limit and the default tolerance ran
+all six runs through, with a phase margin of 45.07 deg at ff_hot with no load (45.14 deg with
+``reltol = 1e-4``) and crossovers within 1 kHz, but took 1,650 to 1,750 CPU s a run with twelve runs
+on the eight cores, against 1,620 to 1,700 s for ``reltol = 1e-4`` in the CI run of 0e77993. So
+``reltol = 1e-4`` stays. The same bench with ``reltol = 3e-4``, run beside it, had not finished when
+the 150 ps runs had, and was stopped.

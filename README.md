@@ -81,17 +81,13 @@ left to the chip. `make shaper-picture` writes `doc/layout_shaper.png`.
 
 ## Results
 
-The figures in the column "Extracted" come from the CI run begun on 2026-12-26 at 19:59 UTC on a clean
-clone of commit 4ad5578 (`bash .ci/run`, `signoff run signoff/enkshapedpump.toml`), with the testbenches'
-load sinking exactly 100 uA (design failure "Testbench load above the specified current"), the
-start-up block's bleeder twice as long and the accuracy window 1 us long (design failure "CI past its
-two hours"). Its verdict was SIGNOFF OPEN: 49 of 52 spec items passed, the three that failed are the lv
-rows on the pending list, and the three planted faults were caught. Every figure of it equals the CI
-run of 3344ce4 (13:35 UTC the same day, the same decks, on another machine), and that of 5edf4e7 where
-the decks are the same; only accuracy's window and recovery's clock gate
-(review finding H3) changed. In it the three drawn blocks are simulated from their extracted
-netlists (capacitance only, fingers merged) and the other blocks from their schematics. The model's
-rows come from the same run (bench `model`, the model with its parameters from block runs at tt).
+The figures in the column "Extracted" come from the CI run begun on 2026-12-28 at 04:12 UTC on a
+clean clone of commit 0e77993 (`bash .ci/run`, `signoff run signoff/enkshapedpump.toml`). Every run
+of it ran through. Its verdict for the macro was SIGNOFF OPEN: 49 of 52 spec items passed, the three
+that failed are the lv rows on the pending list, and the three planted faults were caught. The three
+drawn blocks are simulated from their extracted netlists (capacitance only, fingers merged) and the
+other blocks from their schematics. The model's rows come from the same run (bench `model`, the
+model with its parameters from block runs at tt).
 The column "Schematic" gives the runs `signoff sim signoff/enkshapedpump.toml BENCH --corner
 tt,ss_cold,ff_hot` of each testbench on 2026-12-24, before the layout keys were added and before
 the start-up block's redesign, with the estimated wire loads in the blocks' schematics and the
@@ -109,7 +105,7 @@ replicas on the macro's supply").
 | function: VOUT mean at 100 uA | 1.746 to 1.854 V | 1.7959 to 1.8022 V | 1.8003 to 1.8029 V | met |
 | vout_mean: 3 sigma of the mismatch samples, 0 and 100 uA | 1.746 to 1.854 V | 1.785 to 1.831 V | 1.779 to 1.831 V | met |
 | ripple at 100 uA, spread clock | at most 40 mV | 28.2 mV (ss_cold) | 26.1 mV (ss_cold) | met |
-| efficiency at 100 uA, tt | at least 45 % | 45.62 % | 46.6 % | met |
+| efficiency at 100 uA, tt | at least 45 % | 45.63 % | 46.6 % | met |
 | no-load supply current, tt | at most 160 uA | 126.1 uA | 120.7 uA | met |
 | wake-up to within 2 % at 100 uA | at most 8 us (budget 6 us) | 4.01 us (ss_cold) | 2.83 us (ss_cold) | met |
 | power-down current | at most 2 uA | 1.58 uA (ff_hot) | 1.51 uA (ff_hot) | met |
@@ -127,13 +123,13 @@ The project's own rows (design review findings):
 | Row | Limit | Extracted | Schematic | State |
 |---|---|---|---|---|
 | function_ss_hot: VOUT at ss, 1.08 V, 125 C, 100 uA | 1.746 to 1.854 V | 1.8002 V | 1.8008 V | met |
-| ct_shortfall (ss_cold) | at most 40 mV | 4.42 mV | 1.82 mV | met |
-| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.24 mV | 6.15 mV | met |
+| ct_shortfall (ss_cold) | at most 40 mV | 4.41 mV | 1.82 mV | met |
+| ct_shortfall_hot (ss, 1.08 V, 125 C) | at most 40 mV | 17.23 mV | 6.15 mV | met |
 | break_before_make: smallest of the four gaps | at least 1 ns | 2.40 ns (ff_hot) | 1.65 ns (ff_hot) | met |
-| vg_kick | at most 10 mV | 3.60 mV (ss_cold) | 4.93 mV (ss_cold) | met |
+| vg_kick | at most 10 mV | 3.61 mV (ss_cold) | 4.93 mV (ss_cold) | met |
 | vout_drift: first to last level hold of the ripple window | at most 2 mV | 0.49 mV (tt) | 0.87 mV (ss_cold) | met |
 | powerdown_cb, wakeup_cb: lowest CB | at least -0.3 V | -0.115 V, -0.090 V | -0.111 V, -0.169 V | met |
-| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.779 V, 1.810 V | 1.784 V, 1.811 V | met |
+| en_glitch_low, en_glitch_high: VOUT through a 50 ns EN-low pulse | 1.746 to 1.854 V | 1.779 V, 1.809 V | 1.784 V, 1.811 V | met |
 | short_powerdown: VOUT after a 200 ns power-down, 0 and 100 uA | at most 2 % off | 0.56 % | 0.15 % | met |
 | shaper_wake_rail: VDDS short of VDD at reset release | at most 5 % | 0.26 % | 0.25 % | met |
 | shaper_wake_edges: first PCLK edges against the RTL | at most 1 ns | 0.82 ns | 0.81 ns | met |
@@ -174,13 +170,12 @@ the smaller soft-start capacitor on VREFS: with 5 pF in place of 2.5 pF a loop r
 (same note).
 
 The loop's crossover (printed by `loop`) is 420 to 662 kHz over the corners and loads on the
-schematic and 401 to 646 kHz on the extracted core (CI run of 4ad5578), inside the architecture's
+schematic and 400 to 646 kHz on the extracted core (CI run of 0e77993), inside the architecture's
 300 to 800 kHz. The load-step run (`make load-step`: `signoff sim signoff/enkshapedpump.toml
-load_step --corner tt,ss_cold` on commit 40e7217, 2026-12-26, extracted core) gives 108.58 mV and
-2.85 us (up) and 105.34 mV and 2.97 us (down) at ss_cold, against a budget of 100 mV and 3 us,
-which stays on the pending list, and 94.91 mV and 2.59 us (up) and 86.20 mV and 2.51 us (down) at
-tt. The
-crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
+load_step --corner tt,ss_cold` on 2026-12-28, on the circuits of commit 0e77993, extracted core)
+gives 108.58 mV and 2.85 us (up) and 105.34 mV and 2.97 us (down) at ss_cold, against a budget of
+100 mV and 3 us, which stays on the pending list, and 94.90 mV and 2.59 us (up) and 86.20 mV and
+2.51 us (down) at tt. The crossings of the ranges that the locked corners leave out are recorded in "Crossings of the operating
 ranges": every row holds there but the lv device rows, which are open already.
 
 `signoff/pending` lists every row not met, with its figure and reason, and every part not built
@@ -190,23 +185,27 @@ maps each review finding to its fix and the run that covers it.
 Some notes name commits that are not in main's history: 5edf4e7, 83ea2a6, a762ad8, 3344ce4, fa5c05c,
 f997147 and 27ca7b2, made on 2026-12-26 in two stops whose landing CI ran past its two hours. Their
 work, as recovered for the next checkout, is in commit 40e7217. Where a figure of theirs still stands, it
-was rerun on 40e7217 or later and came out the same.
+was rerun on 40e7217 or later and came out the same. The failure notes also name db1f518, 11a6e92
+and 8b13a71, made on 2026-12-27 in stops whose landing CI ran past its two hours; their work is in
+commits 7470bfc and 0e77993.
 
-CI wall time: the last CI run here took 3,880 s (about 65 minutes) for `bash .ci/run` on a clean
-clone of commit 3698ce4 with an empty HOME, on 8 cores (AMD EPYC) otherwise idle, begun at 22:38 UTC
-on 2026-12-26: 3,509 s for the macro's spec rows and 277 s for its faults, 27,460 CPU s in its
-transistor runs (accuracy 9,390, recovery 4,092, regulation 3,493, loop 3,239, bias_start 2,278,
-wakeup 2,017). Every figure equals that of the CI run of 4ad5578 (3,883 s). Its verdicts were SIGNOFF
-OPEN for the macro, with every failed item on the pending list and the planted faults caught, and
-SIGNOFF PASS for each drawn block, whose configurations run
-beside the macro's. The same decks took 9,141 s and 63,160 CPU s in the CI run of 3344ce4 on the
-machine of the session before (8 cores, Xeon at 2.0 GHz), and the landing CI runs of 5edf4e7, 83ea2a6
-and 27ca7b2 stopped at their 7,200 s: the last of them had 67 of the macro's runs finished after 100
-minutes, as many as the lock's rows hold (design failure "CI past its two hours"). So the two hours hold on a machine like this
-one, not on one like that; the specification's 30 minutes are not met (pending item `ci_time`). CI
-prints the machine's cores first and a progress line every 10 minutes of the macro's runs, so that a
-run stopped from outside shows how far it got. The project's configuration doubles every time-out
-(`patience = 2`), so that a slow machine meets the two hours before a run's minutes.
+CI wall time: the last CI run, of commit 0e77993 (`bash .ci/run` on a clean clone with an empty HOME,
+on 8 cores of AMD EPYC, begun at 04:12 UTC on 2026-12-28), took 6,829 s (114 minutes): 6,264 s for
+the macro's spec rows and 408 s for its faults, with 47,630 CPU s in its transistor runs (accuracy
+15,600, loop 9,960, recovery 6,660, regulation 5,030, bias_start 3,850, wakeup 3,270). The machine
+was otherwise idle until about 05:58 UTC; from then to the end, in the last runs of the spec rows
+and in the faults, up to 17 ngspice runs of this session's loop trials ran beside it. Its verdicts
+were SIGNOFF OPEN for the macro, with the three lv rows failing as listed and the planted faults
+caught, and SIGNOFF PASS for each drawn block. The same decks ran 1.4 to 1.7 times as long per run as
+in the CI run of 3698ce4 on an AMD EPYC machine of 2026-12-26 (3,880 s in all), and the loop deck's
+tighter tolerance makes each loop run about twice as long again. On the Xeon machine of 2026-12-27
+(8 cores at 2.0 GHz) CI runs of the same circuits took 9,613 and 10,485 s, past the two hours, and
+the runs of the locked rows alone held about 110 minutes of work on eight cores (design failure "CI
+past its two hours"). The specification's 30 minutes are met on none of them (pending item
+`ci_time`). CI prints the machine's cores first and a progress line every 10 minutes of the macro's
+runs, so that a run stopped from outside shows how far it got.
+The project's configuration doubles every time-out (`patience = 2`), so that a slow machine meets
+the two hours before a run's minutes.
 
 ## Commands
 
