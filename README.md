@@ -196,7 +196,10 @@ the macro's spec rows and 408 s for its faults, with 47,630 CPU s in its transis
 was otherwise idle until about 05:58 UTC; from then to the end, in the last runs of the spec rows
 and in the faults, up to 17 ngspice runs of this session's loop trials ran beside it. Its verdicts
 were SIGNOFF OPEN for the macro, with the three lv rows failing as listed and the planted faults
-caught, and SIGNOFF PASS for each drawn block. The same decks ran 1.4 to 1.7 times as long per run as
+caught, and SIGNOFF PASS for each drawn block. A second CI run, of commit 5e69bc3 (the same decks)
+on the machine otherwise idle, begun at 06:33 UTC, was slower: at 110 minutes it was still in the
+own rows' last runs, and it was stopped unfinished, so on this machine CI runs at or past its two
+hours. The same decks ran 1.4 to 1.7 times as long per run as
 in the CI run of 3698ce4 on an AMD EPYC machine of 2026-12-26 (3,880 s in all), and the loop deck's
 tighter tolerance makes each loop run about twice as long again. On the Xeon machine of 2026-12-27
 (8 cores at 2.0 GHz) CI runs of the same circuits took 9,613 and 10,485 s, past the two hours, and
